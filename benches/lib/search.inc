@@ -1,0 +1,20 @@
+.control
+* EIGHT-STEP DC SEARCH AT 25 C
+* Eight operating points at 25 C, one for each trial code on vcode. A higher
+* code makes the output more positive, so a trial bit stays while the output is
+* still negative. Leaves the result in the variable code and on vcode, and
+* needs a plot to exist already. Variables are written {$name} because ngspice
+* reads a blank and a dollar as a comment in an included file.
+set code = 0
+foreach weight 128 64 32 16 8 4 2 1
+  let trial = {$code}+{$weight}
+  set trial = {$&trial}
+  alter vcode dc={$trial}
+  dc temp 25 25 1
+  let vod = v(outp)-v(outn)
+  if vod < 0
+    set code = {$trial}
+  end
+end
+alter vcode dc={$code}
+.endc

@@ -1,0 +1,27 @@
+VARBIC second-stage loops
+.include circuits/chain.spice
+.include benches/lib/fixture.inc
+.include benches/lib/static.inc
+.include benches/lib/code.inc
+.include benches/lib/gaincode.inc
+vgcode gcode 0 5
+
+* PROBES
+* between the R_F returns and the stage inputs, where the chain closes them
+vprp fb2p xp dc 0 ac 1
+vprn fb2n xn dc 0 ac 1
+iprp 0 xp dc 0 ac 0
+iprn 0 xn dc 0 ac 0
+xchain vdd 0 inp inn outp outn iref en d0 d1 d2 d3 d4 d5 d6 d7
++ sel1_x2 sel1_x4 sel2_x2 sel2_x4 sel2_x8 az strobe q
++ xp xn inp inn fb2p fb2n vcmfb vcmfb chain_open
+
+.control
+set num_threads=1
+set settings = ( 0 3 4 5 )
+set halves = ( 1 -1 )
+set yp = xp
+.endc
+
+.include benches/lib/tian.inc
+.end

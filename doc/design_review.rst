@@ -1,0 +1,98 @@
+Design review
+=============
+
+Findings R1 to R8 come from the review of the plan against the specification,
+made before the design work; the plan was fixed after it. A second reading of
+the plan added S1 to S3. The table keeps each finding with the test or run that
+covers it, for the schematic first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trimming with the inputs shorted puts M1's Vgs mismatch across a few ohms
+       and drives the search to a rail; with the inputs open the 2 kOhm term is
+       missing from the code.
+     - high
+     - Trim, the offset and chain benches and the datasheet procedure use the
+       mixer connected and quiet (2 kOhm across the inputs, 0.5 pF per pin).
+     - offset and chain benches; the offset bench also holds the 25 C code and
+       prints the offset with 1.6 and 2.4 kOhm sources.
+   * - R2
+     - pfet_01v8 needs up to 1.16 V of gate drive at ss, -40 C, so a PMOS gain
+       device in pga1 or a slow follower in pga2 leaves no drain voltage.
+     - high
+     - pga1's signal path is all NMOS; pga2's M1 and M2 are minimum length in
+       their own wells; cmfb and quantizer inputs are NMOS.
+     - ``make headroom`` (Vds - Vdsat of every signal device at ss, -40 C, 1.62 V
+       at both output peaks); thd and gain rows at ss_cold.
+   * - R3
+     - The common-mode half of pga1's loop has the most loop gain and the stability
+       budget counted one pole.
+     - high
+     - Compensation set on the common-mode half, crossover below 200 MHz.
+     - pga1_loop and pga2_loop report both halves at every setting; bandwidth row.
+   * - R4
+     - With 40 fixed samples a per-sample failure rate of 2 sigma fails the row a
+       quarter of the time, and drift was under-budgeted.
+     - high
+     - Residual budgeted at 2.33 sigma per sample.
+     - ``make offset200`` (200 samples at ss_cold and ss_hot, recorded).
+   * - R5
+     - The DAC's step and range were twice their real value.
+     - medium
+     - 50 nA units; the differential current is half the difference of the pin
+       currents everywhere.
+     - The chain bench trims 1.5 uA (30 codes) and prints the code; the offset
+       bench prints whether a sample ends at code 0 or 255.
+   * - R6
+     - A switch in series with R_E alone does not cancel in 1 + 2 R_F / R_E.
+     - medium
+     - R_F has an always-on switch and every R_E branch a switch of twice its
+       resistance.
+     - gain_step at every corner, with each step printed.
+   * - R7
+     - The loops close inside cells, so no bench could open them.
+     - medium
+     - R_F returns on pins fbp and fbn, and an open form of the chain for the
+       loop benches.
+     - The three loop benches; the probe arithmetic is tested against a known
+       two-pole loop.
+   * - R8
+     - The DAC's common-mode current had no return and would flow in R_F.
+     - low
+     - A replica of the DAC's total current returns through pga1's input sinks.
+     - The gain bench prints the DC current in R_F at mid-code as a share of M2's
+       bias (under 1 %).
+   * - S1
+     - Nothing forces 30 dB during the search. Trimmed at g = 0, one code is
+       0.1 mV, the quantizer's residual is worth 32 codes and the error appears
+       as about 100 mV once g = 5.
+     - high
+     - The control logic holds pga1 at x4 and pga2 at x8 from the first cycle of
+       a search until trim_done, then restores the decode of g.
+     - The logic testbench starts a search with g = 0 and checks the selects in
+       every cycle.
+   * - S2
+     - No bench runs the quantizer with mismatch, so a failed auto-zero passes every
+       row; the budget also lacked the quantizer's residual and a full code of
+       search error.
+     - high
+     - A fixed-seed mismatch run of the clocked quantizer at ss_cold and ss_hot
+       holds its input-referred offset to 1.6 mV. Budget: 3.2 mV search error,
+       1.6 mV quantizer, 1.6 mV of DAC step error, 11.65 mV of drift at 2.33
+       sigma, 18.05 mV in all.
+     - quantizer bench, row quantizer_offset of the project's configuration.
+   * - S3
+     - The gain and bandwidth benches were defined on the schematic first stage,
+       not the extracted one.
+     - medium
+     - Once pga1 is drawn, both benches simulate the pga1 netlist extracted from
+       the current layout in its place and fail without it.
+     - Not built yet: listed in signoff/pending until the layout exists.

@@ -1,0 +1,62 @@
+import glob
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from figures import read_values  # noqa: E402
+
+EXPECT = re.compile(r"^\*\s*expect:\s*(.*)$")
+
+
+def expectations(path):
+    rules = []
+    with open(path) as handle:
+        for line in handle:
+            match = EXPECT.match(line.strip())
+            if match:
+                rules += match.group(1).split()
+    return rules
+
+
+def check(rule, values):
+    name, _, wanted = rule.partition("=")
+    if name not in values:
+        return f"{name} was not printed"
+    value = values[name]
+    if ".." in wanted:
+        low, high = (float(x) for x in wanted.split(".."))
+        ok = low <= value <= high
+    else:
+        ok = value == float(wanted)
+    return None if ok else f"{name} = {value:g}, expected {wanted}"
+
+
+def main():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    decks = sorted(glob.glob(os.path.join(root, "tests", "cases", "*.sp")))
+    passed = failed = 0
+    for deck in decks:
+        rules = expectations(deck)
+        if not rules:
+            continue
+        run = subprocess.run(["ngspice", "-b", os.path.relpath(deck, root)], cwd=root,
+                             capture_output=True, text=True, timeout=600)
+        values = read_values(run.stdout)
+        problems = [p for p in (check(rule, values) for rule in rules) if p]
+        if run.returncode != 0:
+            problems.insert(0, f"ngspice exited {run.returncode}")
+        name = os.path.basename(deck)
+        if problems:
+            failed += 1
+            print(f"FAIL {name}: " + "; ".join(problems))
+        else:
+            passed += 1
+            print(f"ok   {name}")
+    print(f"decks: {passed} passed, {failed} failed")
+    return 1 if failed or not passed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
