@@ -22,16 +22,16 @@ ac lin 1 1meg 1meg
 let ipk = 0.2/abs(v(outp)-v(outn))
 set ipk = $&ipk
 foreach d $pga1_n
-  save @m.xchain.xloops.xpga1.$d.msky130_fd_pr__nfet_01v8[vds] @m.xchain.xloops.xpga1.$d.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__nfet_01v8[vds] @m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
 end
 foreach d $pga1_p
-  save @m.xchain.xloops.xpga1.$d.msky130_fd_pr__pfet_01v8[vds] @m.xchain.xloops.xpga1.$d.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__pfet_01v8[vds] @m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__pfet_01v8[vdsat]
 end
 foreach d $pga2_n
-  save @m.xchain.xloops.xpga2.$d.msky130_fd_pr__nfet_01v8[vds] @m.xchain.xloops.xpga2.$d.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__nfet_01v8[vds] @m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__nfet_01v8[vdsat]
 end
 foreach d $pga2_p
-  save @m.xchain.xloops.xpga2.$d.msky130_fd_pr__pfet_01v8[vds] @m.xchain.xloops.xpga2.$d.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__pfet_01v8[vds] @m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__pfet_01v8[vdsat]
 end
 save outp outn
 
@@ -39,32 +39,34 @@ save outp outn
 * Vds - Vdsat in mV, the least of the three points
 dc iin -$ipk $ipk $ipk
 let vod_mv = 1000*(v(outp)-v(outn))
-echo "vod_low_mv = $&vod_mv[0]"
-echo "vod_high_mv = $&vod_mv[2]"
+let vod_low_mv = vod_mv[0]
+let vod_high_mv = vod_mv[2]
+echo "vod_low_mv = $&vod_low_mv"
+echo "vod_high_mv = $&vod_high_mv"
 let worst = 1e6
 foreach d $pga1_n
-  let margin = 1000*min(abs(@m.xchain.xloops.xpga1.$d.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchain.xloops.xpga1.$d.msky130_fd_pr__nfet_01v8[vdsat]))
+  let margin = 1000*vecmin(abs(@m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo "margin_pga1_$d = $&margin"
   if margin < worst
     let worst = margin
   end
 end
 foreach d $pga1_p
-  let margin = 1000*min(abs(@m.xchain.xloops.xpga1.$d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchain.xloops.xpga1.$d.msky130_fd_pr__pfet_01v8[vdsat]))
+  let margin = 1000*vecmin(abs(@m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchain.xloops.xpga1.{$d}.msky130_fd_pr__pfet_01v8[vdsat]))
   echo "margin_pga1_$d = $&margin"
   if margin < worst
     let worst = margin
   end
 end
 foreach d $pga2_n
-  let margin = 1000*min(abs(@m.xchain.xloops.xpga2.$d.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchain.xloops.xpga2.$d.msky130_fd_pr__nfet_01v8[vdsat]))
+  let margin = 1000*vecmin(abs(@m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo "margin_pga2_$d = $&margin"
   if margin < worst
     let worst = margin
   end
 end
 foreach d $pga2_p
-  let margin = 1000*min(abs(@m.xchain.xloops.xpga2.$d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchain.xloops.xpga2.$d.msky130_fd_pr__pfet_01v8[vdsat]))
+  let margin = 1000*vecmin(abs(@m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchain.xloops.xpga2.{$d}.msky130_fd_pr__pfet_01v8[vdsat]))
   echo "margin_pga2_$d = $&margin"
   if margin < worst
     let worst = margin

@@ -78,11 +78,12 @@ xm3p d3p d1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=1
 xm3n d3n d1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=11 ps=21
 xl3p d3p vpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=20 mult=20
 xl3n d3n vpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=20 mult=20
-* Miller split of D1 and D3, Rz against the right-half-plane zero
+* Miller split of D1 and D3; Rz of about 2 kOhm, well above 1/gm3, moves the
+* zero into the left half-plane, where it adds phase at the crossover
 xccp d1p ccp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xccn d1n ccn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrzp ccp d3p vss sky130_fd_pr__res_high_po w=1.41 l=2
-xrzn ccn d3n vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrzp ccp d3p vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrzn ccn d3n vss sky130_fd_pr__res_high_po w=1.41 l=8
 
 * FOLLOWER
 xm2p xp d3p s2p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22 ps=24

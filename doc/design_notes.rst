@@ -75,6 +75,13 @@ pga1's common-mode loop at 43.8 degrees at ff_hot
    capacitance there and moved the X pole down. The Miller capacitor went from
    0.29 to 0.39 pF: 49.1 degrees at ff_hot, and 36.5 MHz of bandwidth at ss_hot.
 
+pga1's common-mode loop at 38.8 degrees at ff_hot
+   The larger sink and load units added capacitance at the cascode sources and
+   took another 10 degrees at ff_hot (44.6 at ff_cold). A larger Miller
+   capacitor alone gave 46.6 degrees; Rz from 0.74 to 2.1 kOhm, above 1/gm3,
+   turned the compensation zero into a left-half-plane one: 51.5 degrees at
+   ff_hot, 67 at tt, with 45 MHz of bandwidth at tt and 33 MHz at ss_hot.
+
 Slow bias lines after en
    With the larger sinks, pga1's sink gate line took 1.3 us to rise, fed at
    10 uA through two levels of reference. The gate-line references of pga1 now

@@ -31,7 +31,8 @@ covers it, for the schematic first cut.
      - pga1's signal path is all NMOS; pga2's M1 and M2 are minimum length in
        their own wells; cmfb and quantizer inputs are NMOS.
      - ``make headroom`` (Vds - Vdsat of every signal device at ss, -40 C, 1.62 V
-       at both output peaks); thd and gain rows at ss_cold.
+       at both output peaks; recorded in runs/headroom.txt, least 52 mV on
+       pga1's S2 cascodes); thd and gain rows at ss_cold.
    * - R3
      - The common-mode half of pga1's loop has the most loop gain and the stability
        budget counted one pole.

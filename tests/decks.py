@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from figures import read_values  # noqa: E402
@@ -41,8 +42,13 @@ def main():
         rules = expectations(deck)
         if not rules:
             continue
-        run = subprocess.run(["ngspice", "-b", os.path.relpath(deck, root)], cwd=root,
-                             capture_output=True, text=True, timeout=600)
+        # each deck runs in a folder of its own, as a sign-off run does, with the
+        # project's folders linked in for its includes
+        with tempfile.TemporaryDirectory() as folder:
+            for name in ("benches", "build", "circuits", "rtl", "tests"):
+                os.symlink(os.path.abspath(os.path.join(root, name)), os.path.join(folder, name))
+            run = subprocess.run(["ngspice", "-b", os.path.relpath(deck, root)], cwd=folder,
+                                 capture_output=True, text=True, timeout=600)
         values = read_values(run.stdout)
         problems = [p for p in (check(rule, values) for rule in rules) if p]
         if run.returncode != 0:
