@@ -22,22 +22,23 @@ xpc_8 gate_c sel2_x8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 
 * BIAS REFERENCE
 * plain diode at the pin, so the tree below starts without help
-xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78
 xoffn ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* source lines: a wide-swing reference, 0.15 V on the bottom unit as in the sources
-xpbm vpb ib vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xpbk vpb vpx pbr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbd pbr vpb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* source lines: a wide-swing reference, 0.15 V on the bottom unit as in the
+* sources; the references run at 40 uA, four units each, to average their mismatch
+xpbm vpb ib vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=4 mult=4
+xpbk vpb vpx pbr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+xpbd pbr vpb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
 xoffp vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpxm vpx ib vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xpxm vpx ib vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78
 xpxd vpx vpx vpxs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpxr vdd vpxs vss sky130_fd_pr__res_high_po w=1.41 l=64
 xoffx vpx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xplm vpl ib vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xpld vpl vpl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xplm vpl ib vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=4 mult=4
+xpld vpl vpl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 xoffl vpl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PMOS cascode gate: a diode at the cascodes' density under 40 kOhm leaves the loads 0.4 V
-xpcm vpc ib vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xpcm vpc ib vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78
 xpcd vpc vpc vpcs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcr vdd vpcs vss sky130_fd_pr__res_high_po w=0.69 l=84
 xoffpc vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -47,17 +48,17 @@ xcbd vcas vcas vcs vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=
 xcbr vcs vss vss sky130_fd_pr__res_high_po w=1.41 l=95
 xoffc vcas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sink gate line through a wide-swing reference
-xbnp pbn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
-xbnk vbn vpc pbn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbnc vbn vcas bnr vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xbnr bnr vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xbnp pbn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+xbnk vbn vpc pbn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xbnc vbn vcas bnr vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=4 mult=4
+xbnr bnr vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=4 mult=4
 xoffb vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * M1 GATE REPLICA
 * one M1 unit under 35 kOhm: X2 and S2 sit 0.35 V below vdd
 xrr vdd vrs vss sky130_fd_pr__res_high_po w=1.41 l=151
 xrm1 vrep vrep vrs vrs sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrn vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xrn vrep vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78
 xcg vrep vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xoffr vrep en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -73,8 +74,8 @@ xkxn xn vpx axn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 p
 * replica so both sit in one model bin
 xm1p d1p vrep xp xp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15
 xm1n d1n vrep xn xn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15
-xs1p c1p vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=15 mult=15
-xs1n c1n vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=15 mult=15
+xs1p c1p vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=15 mult=15
+xs1n c1n vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=15 mult=15
 xk1p d1p vcas c1p vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=15 mult=15
 xk1n d1n vcas c1n vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=15 mult=15
 
@@ -102,13 +103,20 @@ xks2p s2p vpx as2p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.5
 xks2n s2n vpx as2n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=30 mult=30
 
 * OUTPUT SINKS AND LOAD
-* 200 uA fixed and 100 uA steered by the common-mode loop
-xofp cop vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=20 mult=20
-xofn con vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=20 mult=20
-xocp cop vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
-xocn con vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 mult=10
+* 190 uA fixed and 120 uA steered by the common-mode loop, which has to absorb
+* the mismatch of the PMOS sources against the NMOS sinks of both stages; the
+* split centres the steered part where the loop balances
+xofp cop vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=19 mult=19
+xofn con vbn vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=4 ad=5.104 as=5.104 pd=35.78 ps=35.78 m=19 mult=19
+xocp cop vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12 mult=12
+xocn con vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=12 mult=12
 xokp outp vcas cop vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=30 mult=30
 xokn outn vcas con vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=30 mult=30
+* the common-mode loop's current lands on four steered units under a cascode at
+* the output cascodes' density, so they see the steered sinks' Vds and the
+* ratio of 3 holds at every corner
+xcd cdm vcmfb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xcdk vcmfb vcas cdm vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.3 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=4 mult=4
 xrlp outp ocm vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 xrln ocm outn vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 
