@@ -6,6 +6,13 @@
 xtop mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units} $ unit is two 0.42/12 in series
 xbottom source gate mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units} $ 10 um2, W/L 1/57: strong inversion at 50 nA
 
+* While the line falls through threshold, the kit's quasi-static charge model takes 40 to 60 %
+* of each long channel's charge from mid and source, which hold well under 1 fF of junction.
+* Alone they fall to -3 V after en. A PMOS capacitor from each node to vdd inverts as the node
+* falls and holds it inside the rails. It carries no DC current.
+xcap_mid vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units} $ 3.4 fF per unit keeps mid above 0.45 V
+xcap_source vdd source vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units} $ source above 0.19 V, at half the size 0.02 V
+
 * The switch gates swing rail to rail, so the conducting switch is a saturated cascode with its
 * source one PMOS Vgs above ground. The unit keeps at least 0.5 V at 1.62 V.
 xswitch_p ip dbar source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ same density for every bit
@@ -38,6 +45,8 @@ xref_sink line ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 xref_top refm line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=400 mult=400 $ 400 units
 xref_bottom refs line refm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=400 mult=400
 xref_switch line vss refs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=400 mult=400 $ copies the units' drain voltage
+xref_cap_mid vdd refm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=400 mult=400 $ same capacitors as the units
+xref_cap_source vdd refs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=400 mult=400
 
 * ARRAY
 xbit0 vdd vss d0 ip in line dac_bit units=1
@@ -55,6 +64,7 @@ xbit7 vdd vss d7 ip in line dac_bit units=128
 * that further but lets iret drift by up to 6% over corners.
 xret rets line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=125 mult=125 $ always on, 12.4 to 13.0 uA
 xret_switch iret vss rets vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=125 mult=125
+xret_cap vdd rets vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=125 mult=125 $ twice the unit's for four times the density, rets above 0.22 V
 
 * START-UP KICK
 * After en rises the line starts at vdd. While the sense devices carry less than the 1.25 uA
