@@ -1,23 +1,31 @@
 VARBIC gain steps at 1 MHz
 .include circuits/chain.spice
 .include benches/lib/fixture.inc
-.include benches/lib/chain.inc
 .include benches/lib/static.inc
 .include benches/lib/code.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5
 iin inn inp dc 0 ac 1
 
+* CHAIN
+* the first stage's R_F returns close on its inputs through ammeters
+vrfp fb1p inp 0
+vrfn fb1n inn 0
+xchain vdd 0 inp inn outp outn iref en d0 d1 d2 d3 d4 d5 d6 d7
++ sel1_x2 sel1_x4 sel2_x2 sel2_x4 sel2_x8 az strobe q
++ xp xn fb1p fb1n xp xn vcmfb vcmfb chain_open
+
 .control
 set num_threads=1
 op
 
 * R_F DC CURRENT AT MID-CODE
-let irfp = @r.xchain.xloops.xpga1.xrfp.rbody[i]
-let irfn = @r.xchain.xloops.xpga1.xrfn.rbody[i]
-let im2p = @m.xchain.xloops.xpga1.xm2p.msky130_fd_pr__nfet_01v8[id]
-let im2n = @m.xchain.xloops.xpga1.xm2n.msky130_fd_pr__nfet_01v8[id]
-let rf_dc_pct = 100*max(abs(irfp)/im2p, abs(irfn)/im2n)
+* the larger of the two, as a share of M2's nominal 150 uA
+let irf = abs(i(vrfp))
+if abs(i(vrfn)) > irf
+  let irf = abs(i(vrfn))
+end
+let rf_dc_pct = 100*irf/150u
 echo "rf_dc_pct = $&rf_dc_pct"
 
 * SIX SETTINGS

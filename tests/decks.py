@@ -50,6 +50,10 @@ def main():
             run = subprocess.run(["ngspice", "-b", os.path.relpath(deck, root)], cwd=folder,
                                  capture_output=True, text=True, timeout=600)
         values = read_values(run.stdout)
+        # any ngspice error voids a run, as in sign-off
+        values["ngspice_errors"] = sum(line.startswith("Error") for line in (run.stdout + run.stderr).splitlines())
+        if not any(rule.startswith("ngspice_errors=") for rule in rules):
+            rules.append("ngspice_errors=0")
         problems = [p for p in (check(rule, values) for rule in rules) if p]
         if run.returncode != 0:
             problems.insert(0, f"ngspice exited {run.returncode}")

@@ -2,9 +2,10 @@
 * EIGHT-STEP DC SEARCH AT 25 C
 * Eight operating points at 25 C, one for each trial code on vcode. A higher
 * code makes the output more positive, so a trial bit stays while the output is
-* still negative. Leaves the result in the variable code and on vcode, and
-* needs a plot to exist already. Variables are written {$name} because ngspice
-* reads a blank and a dollar as a comment in an included file.
+* still negative. Leaves the result in the variable code and on vcode, and the
+* last trial's code, Vod and output common mode in last_trial, last_vod_mv and
+* last_ocm_mv. Needs a plot to exist already. Variables are written {$name}
+* because ngspice reads a blank and a dollar as a comment in an included file.
 set code = 0
 foreach weight 128 64 32 16 8 4 2 1
   let trial = {$code}+{$weight}
@@ -12,6 +13,11 @@ foreach weight 128 64 32 16 8 4 2 1
   alter vcode dc={$trial}
   dc temp 25 25 1
   let vod = v(outp)-v(outn)
+  let vod_mv = 1000*vod
+  let ocm_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
+  set last_trial = {$trial}
+  set last_vod_mv = {$&vod_mv}
+  set last_ocm_mv = {$&ocm_mv}
   if vod < 0
     set code = {$trial}
   end

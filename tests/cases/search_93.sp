@@ -1,6 +1,7 @@
 Eight-step DC search against a linear DAC with its zero crossing above code 93
 * expect: code=93
 .param vdd=1.8
+vsup vdd 0 {vdd}
 .include benches/lib/code.inc
 * 3.2 mV a code, crossing zero half a code above the target
 bcode code 0 v = (v(d7) > 0.9 ? 128 : 0) + (v(d6) > 0.9 ? 64 : 0) + (v(d5) > 0.9 ? 32 : 0)

@@ -1,0 +1,94 @@
+.control
+* CODE HELD, AT 25 C AND AT THE CORNER'S TEMPERATURE
+* Runs after search.inc. A step is taken between the code and its neighbour
+* (one up, or one down from the top code) and counts in the direction of a
+* higher code. Every analysis makes a new plot, so results are carried between
+* them as variables. Variables are written {$name} because ngspice reads a
+* blank and a dollar as a comment in an included file.
+let found = {$code}
+let neighbour = found + 1
+if neighbour > 255.5
+  let neighbour = 254
+end
+let direction = neighbour - found
+set neighbour = {$&neighbour}
+set direction = {$&direction}
+
+* 25 C
+* The search's last trial was either the code or its neighbour, so one more
+* point gives the step.
+let last_trial = {$last_trial}
+let last_is_code = last_trial = found
+set last_is_code = {$&last_is_code}
+set other = {$code}
+if last_is_code > 0.5
+  set other = {$neighbour}
+end
+alter vcode dc={$other}
+dc temp 25 25 1
+let vod_other_mv = 1000*(v(outp)-v(outn))
+let ocm_other_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
+let last_vod_mv = {$last_vod_mv}
+let last_ocm_mv = {$last_ocm_mv}
+let last_is_code = {$last_is_code}
+let vod_code_mv = last_is_code*last_vod_mv + (1 - last_is_code)*vod_other_mv
+let vod_neighbour_mv = (1 - last_is_code)*last_vod_mv + last_is_code*vod_other_mv
+let ocm_code_mv = last_is_code*last_ocm_mv + (1 - last_is_code)*ocm_other_mv
+let step_mv = {$direction}*(vod_neighbour_mv - vod_code_mv)
+let iref_mv = 1000*v(iref)
+set step_25c_mv = {$&step_mv}
+set ocm_25c_mv = {$&ocm_code_mv}
+set iref_pin_25c_mv = {$&iref_mv}
+
+* CORNER
+* the mixer's 2 kOhm, then 1.6 and 2.4 kOhm at the code, and the neighbour at
+* 2 kOhm; the iref pin's voltage at both temperatures shows that each took
+alter vcode dc={$code}
+dc rsrc 1.6k 2.4k 0.4k
+let vod_mv = 1000*(v(outp)-v(outn))
+let ocm_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
+let offset_at_code_mv = vod_mv[1]
+let ocm_at_code_mv = ocm_mv[1]
+let iref_at_code_mv = 1000*v(iref)[1]
+let offset_low_mv = vod_mv[0]
+let offset_high_mv = vod_mv[2]
+set offset_mv = {$&offset_at_code_mv}
+set offset_src1k6_mv = {$&offset_low_mv}
+set offset_src2k4_mv = {$&offset_high_mv}
+set ocm_corner_mv = {$&ocm_at_code_mv}
+set iref_pin_mv = {$&iref_at_code_mv}
+alter vcode dc={$neighbour}
+alter rsrc 2k
+op
+let vod_neighbour_mv = 1000*(v(outp)-v(outn))
+let offset_mv = {$offset_mv}
+let step_mv = {$direction}*(vod_neighbour_mv - offset_mv)
+let ocm_corner_mv = {$ocm_corner_mv}
+let step_25c_mv = {$step_25c_mv}
+let ocm_25c_mv = {$ocm_25c_mv}
+
+* LINEARITY
+* A working chain moves Vod by 3.16 mV a code and holds its output common
+* mode within 100 mV of VDD/2. A sample that fails either test at either
+* temperature is clamped or railed, and counts as a miss whatever its offset.
+let step_ok = (step_25c_mv >= 1.58) & (step_25c_mv <= 6.32) & (step_mv >= 1.58) & (step_mv <= 6.32)
+let ocm_ok = (abs(ocm_25c_mv) <= 100) & (abs(ocm_corner_mv) <= 100)
+let linear = step_ok & ocm_ok
+let within = linear & (abs(offset_mv) <= 20)
+let found = {$code}
+let at_rail = (found = 0) | (found = 255)
+
+echo "code = {$code}"
+echo "iref_pin_25c_mv = {$iref_pin_25c_mv}"
+echo "iref_pin_mv = {$iref_pin_mv}"
+echo "step_25c_mv = {$step_25c_mv}"
+echo "step_mv = {$&step_mv}"
+echo "ocm_25c_mv = {$ocm_25c_mv}"
+echo "ocm_mv = {$ocm_corner_mv}"
+echo "linear = {$&linear}"
+echo "offset_mv = {$offset_mv}"
+echo "within = {$&within}"
+echo "at_rail = {$&at_rail}"
+echo "offset_src1k6_mv = {$offset_src1k6_mv}"
+echo "offset_src2k4_mv = {$offset_src2k4_mv}"
+.endc
