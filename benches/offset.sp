@@ -12,8 +12,9 @@ set num_threads=1
 * Every operating point of the chain ends in gmin stepping, so Newton's first
 * try is cut short; KLU is faster per step. The chain turns 0.3 uA of error at
 * its input into 20 mV at its output, which the default reltol allows on a
-* 300 uA branch, so reltol is a hundred times tighter.
-option klu itl1=10 reltol=1e-5
+* 300 uA branch, so reltol is ten times tighter; a hundred times tighter left
+* some operating points with no solution at all.
+option klu itl1=10 reltol=1e-4
 op
 let pretrim_mv = 1000*(v(outp)-v(outn))
 echo "pretrim_mv = $&pretrim_mv"
