@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix. The
+Each failure met while building VARBIC, with its cause and the fix. The
 figures come from block runs at the corner named.
 
 Circuits
@@ -82,6 +82,46 @@ pga1's common-mode loop at 38.8 degrees at ff_hot
    turned the compensation zero into a left-half-plane one: 51.5 degrees at
    ff_hot, 67 at tt, with 45 MHz of bandwidth at tt and 33 MHz at ss_hot.
 
+Outliers of the 200-sample offset run at ss_hot
+   Six of 200 samples ended over 20 mV, the worst at -117 mV. In sample 56 the
+   outputs sat at 1.36 V at 25 C: pga2's PMOS sources came out 7 % high against
+   the NMOS sinks, beyond what the 100 uA steered part of the output sinks can
+   absorb, so the common-mode loop let go. Each source line was referred to one
+   unit (3.4 % sigma). The references of pga2 now run at 40 uA on four units,
+   and its NMOS unit grew from 4.4/1 to 17.6/4. The output sinks were first
+   split 150 uA fixed and 150 uA steered, which cost the common-mode loop its
+   margin (next note).
+
+Common-mode loop at 49.9 degrees at tt
+   With 150 uA steered the output common-mode loop crossed near 230 MHz,
+   where the cmfb's diode node and its mirror node each took 10 to 20
+   degrees. Adding 30 fF at the mirror node moved the margin by 13 degrees,
+   so that node came first. The loads of the cmfb pair are now 1.2/0.3
+   (a third of the gate area), the mirror feeds four diode units at 40 uA, a
+   100 fF MIM capacitor on the pair's common source doubles the pair's gain
+   above the crossover (a phase lead), and the steered part is 120 uA beside
+   190 uA fixed. The margin is 67.7 to 77.4 degrees over the five corners
+   (signoff sim cmfb_loop, schematic).
+
+Output common mode 19 to 38 mV above VDD/2
+   Three errors added up. The VDD/2 divider's enable switches (0.84 and
+   0.42 um wide) pulled the reference 18 to 24 mV low. The cmfb's diode sat
+   at 0.79 V Vds against 0.22 V on the steered units, so the ratio was 12.8
+   instead of 15 and the loop had to unbalance its pair to make up for it. The
+   pair's tail sank to 0.09 V Vds at ss_cold and gave 17 uA instead of 20 uA.
+   The divider now has 100 kOhm units and wide switches (reference within
+   0.5 mV), the diode moved into pga2 under a cascode at the output
+   cascodes' density (ratio exactly as drawn), and the tail units are 17.6/4.
+   The fixed sinks were sized so that the loop balances near VDD/2: 3.7 mV at
+   tt, 19.7 mV at ss_cold, 12.5 mV at ss_hot and under 3 mV at ff
+   (operating points of the chain at code 128).
+
+Block runs outside the sign-off environment
+   The sign-off runs read a .spiceinit with ``ngbehavior=hsa``, under which
+   the kit's mismatch draws come out differently, and sample 56 above gave
+   +33.5 mV there against -161 mV in a plain ngspice run. Mismatch figures of
+   the chain come from sign-off runs; a block figure from a plain run says so.
+
 Slow bias lines after en
    With the larger sinks, pga1's sink gate line took 1.3 us to rise, fed at
    10 uA through two levels of reference. The gate-line references of pga1 now
@@ -89,12 +129,64 @@ Slow bias lines after en
 
 DAC took 30 us to settle after en
    160 pF of unit gates hung on a gate line driven by a 5 uA diode. The unit is
-   now a quarter of the area (DNL sigma 0.19 LSB at ss_cold over 120 seeds), the
+   now a quarter of the area (DNL sigma 0.19 LSB at ss_cold over 120 seeds, a
+   block run in plain ngspice), the
    return replica runs at four times the unit density, the diode takes 20 uA,
    and a self-stopping kick pulls the line down while it is far above its level.
-   It settles to 1 % in 2.0 us at ss_hot. During the kick the model takes the
-   floating mid nodes of the stacked units below ground (to -3.2 V) for about
-   0.1 us; this is still to be checked against the junctions in layout.
+   It settles to 1 % in 2.0 us at ss_hot. During the kick the model took the
+   floating mid nodes of the stacked units below ground (next note).
+
+DAC stack nodes at -3.2 V after en
+   The kit's PMOS model is quasi-static and takes 40 to 60 % of each 0.42/12
+   channel's charge (about 41 fF of oxide) from its drain or source. As the
+   gate line falls through threshold that charge leaves the floating stack
+   nodes (mid, source, refm, refs, rets), which hold about 0.3 fF of junction
+   once the upper device saturates. Without the kick they still reached
+   -0.75 V, and the kit's non-quasi-static model gave -0.83 V in a diagnosis
+   run, so the circuit needed a fix either way. Each stack node now has a PMOS
+   capacitor to vdd (0.42/1 per unit, 0.42/2 on the return replica) that
+   inverts as the node falls. The lowest DAC node at start-up went from -3.2 V
+   to -0.09 V over the five corners (benches/dac_startup.sp, a block run), and
+   unit current, return current and settling did not move.
+
+Mismatch draws move when a device is added
+   The kit's devices draw their mismatch in netlist order, so the DAC's new
+   capacitors gave pga1, pga2, cmfb and the quantizer new draws for the same
+   sample number. With the capacitors present but tied off, every sample
+   matched the fixed DAC, so they change nothing at DC. Mismatch runs are
+   compared as statistics after a netlist change, never sample by sample.
+
+Layout
+------
+
+Metal spacing at the dummy ends
+   The outer rail strap sat 0.015 um from a dummy's gate bar. The strap now
+   bridges the whole dummy finger.
+
+Local interconnect overhang on tall diffusion columns
+   li was clipped inside the diffusion and lost its 0.08 um overhang of the
+   contacts (li.5). Fewer contacts per column leave room for it.
+
+Implant gaps inside the resistor array
+   Each res_high_po unit had its own p+ implant, leaving 0.26 um gaps. One
+   implant and one resistor marker now cover the whole array.
+
+Two extra NMOS devices in LVS
+   Dummies in rows without a tap above had floating gates. The outer rail
+   column is tied to each dummy's gate bar.
+
+Unconnected MIM bottom plate
+   The bottom plate of the replica's filter capacitor was never connected. A
+   met3 tab takes it to the substrate tap strip.
+
+met3 via pads too close
+   0.5 um via pads broke the 0.3 um gap at a 0.7 um line pitch. The pads are
+   0.4 by 0.6 um, which still meets the minimum area.
+
+Crossing met2 runs in the control logic
+   The vcas and idac lines crossed the off-switch drain runs on met2 and
+   shorted them. The cascode line now runs on met4 from the left-edge bias
+   lines, and idac runs only to the DAC return and its cascodes.
 
 Benches
 -------
@@ -125,3 +217,76 @@ Every operating point needs gmin stepping
    code step still took about 190 iterations and a full sweep cost four times
    the eight separate operating points. The search stays at eight operating
    points; a mismatch sample takes about 70 s at ss_cold.
+
+Offset bench slowed by its linearity points
+   The code step at 25 C and at the corner added six operating points to each
+   sample, and even a point 0.5 % away from a converged one ended in gmin
+   stepping (about 1400 iterations at ss_hot). The search now keeps its last
+   trial, which is either the code or its neighbour, so one more point at 25 C
+   gives the step; the corner takes four points. ``option klu itl1=10`` cuts
+   the wasted first Newton try and the time of each step. ``gminfactor=3``
+   looked faster at ss_hot but made gmin stepping fail at ss_cold with the
+   extracted first stage, and ngspice fell back to a transient operating
+   point ten times slower and 0.1 mV off, so it was dropped.
+
+A false operating point at the default reltol
+   In one sample of the 200-sample run at ss_cold the 2 kOhm point of the
+   source sweep gave 73.7 mV, between -4.0 mV at 1.6 kOhm and 3.0 mV at
+   2.4 kOhm, and the code step read -70 mV. Dynamic gmin stepping had failed
+   and true gmin stepping had stopped with 2.5 uA more in pga1's R_F than at
+   the other points while the input node did not move: ngspice checks that
+   voltages and device currents stop changing, to reltol of each, not that
+   the currents at a node add up. At 1e-3 of a 300 uA branch that is 0.3 uA,
+   which the chain's 63 kOhm of transimpedance turns into 20 mV. At reltol
+   1e-5 the same sample gave 0.22 mV and a 3.40 mV step, but another sample
+   found no operating point at all at one step of its search (every fallback
+   failed), which voids the run. The offset bench runs at reltol 1e-4, which
+   gave both samples right (0.22 mV and -13.4 mV with 3.40 mV steps) and
+   bounds the error near 2 mV. The linearity check had counted the false point
+   as a miss, not a pass.
+
+Trial codes with no operating point
+   At reltol 1e-4 the first 200-sample runs at ss_cold and ss_hot (stopped
+   after 110 and 146 samples) had two samples, 56 and 92, in which a trial of
+   the search at 25 C found no operating point at all: gmin stepping, source
+   stepping and the transient operating point failed in turn, with a singular
+   matrix at a PMOS body node of pga2. The comparison on the missing Vod read
+   as false and dropped the trial bit. In sample 56 that was the right
+   decision by chance and the bench counted the sample as within; in sample 92
+   it dropped 64, the search ended at code 63 with -208 mV, and the bench
+   printed no linear figure at all. A fallback to the transient operating
+   point, which held in 29 and 17 samples, also took most of each sample's
+   time. The singular matrix at a body node, and the cure below, point to
+   nodes that no device holds at DC. The offset bench now puts 1 TOhm from
+   every node to ground (``rshunt``, 2 pA at most against a 50 nA DAC unit),
+   under which the failing trial of sample 56 converged by dynamic gmin
+   stepping in 8 s and sample 1 moved by 3 uV. In the 200-sample runs that
+   followed (runs/), no analysis fell back to the transient operating point
+   or failed: sample 92 ended at code 122 with 1.6 mV at ss_cold, and sample
+   82, the false point of the default reltol, gave 0.22 mV again. Every
+   analysis of the search
+   and the held code that finds no operating point is counted in failed_ops,
+   and a sample with any is not linear, so a miss
+   (tests/cases/held_failed_op.sp).
+
+A comparison read as a redirection
+   In ``let x = (a > b)*a`` ngspice took ``> b)*a`` as an output file and
+   wrote files into the run folder. The bench libraries compare with ``gt``
+   and ``le`` inside ``let``.
+
+Vectors gone after the next analysis
+   Every analysis makes a new plot, and the vectors computed in the previous
+   one are no longer found. The held-code block and the first stage's own
+   bench carry their results between analyses as variables.
+
+Ringing in the DAC bench's output current
+   With trapezoidal integration the DAC's output current rang on alternate
+   time points and moved the 1 % crossing by up to 0.2 us. The DAC's block
+   bench runs Gear.
+
+Device probes in the extracted first stage
+   The gain bench read the R_F current and M2's bias from pga1's device
+   names, which the extracted netlist renumbers. It now instantiates the open
+   form of the chain with an ammeter in each R_F return and states the current
+   as a share of M2's nominal 150 uA. The headroom record reads Vds and Vdsat
+   by device name, so ``make headroom`` runs with ``--schematic``.

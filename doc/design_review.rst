@@ -3,8 +3,10 @@ Design review
 
 Findings R1 to R8 come from the review of the plan against the specification,
 made before the design work; the plan was fixed after it. A second reading of
-the plan added S1 to S3. The table keeps each finding with the test or run that
-covers it, for the schematic first cut.
+the plan added S1 to S3. R9 to R13 come from reading the first cut (netlists,
+the operating points of failing mismatch samples, the trim transient and
+crossed corners). The table keeps each finding with the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +96,58 @@ covers it, for the schematic first cut.
      - The gain and bandwidth benches were defined on the schematic first stage,
        not the extracted one.
      - medium
-     - Once pga1 is drawn, both benches simulate the pga1 netlist extracted from
-       the current layout in its place and fail without it.
-     - Not built yet: listed in signoff/pending until the layout exists.
+     - pga1 is drawn, and signoff/varbic.toml gives its layout, so every bench of
+       the chain simulates the pga1 netlist extracted from the current layout;
+       a missing GDS fails the run.
+     - The layout key of pga1 in signoff/varbic.toml; the rows gain_step and
+       bandwidth; signoff/pga1.toml (DRC, LVS and its own row on pga1 alone).
+   * - R9
+     - Under mismatch at ss the outputs of two samples sat near 1.36 V with pga2's
+       M3 in triode, because pga2's PMOS sources came out high against the NMOS
+       sinks beyond the range of the steered sinks. The search ran on a clamped
+       chain, and the offset bench counted those samples as passes.
+     - high
+     - pga2's source references average four units; the output sinks are 190 uA
+       fixed and 120 uA steered, centred on the balance of the common-mode loop
+       (cascoded diode at the steered units' Vds, accurate VDD/2 reference). A
+       sample counts only when its code step (0.5 to 2 times 3.16 mV) and its
+       output common mode (within 100 mV of VDD/2) hold at 25 C and at the
+       corner.
+     - offset bench (linear per sample; within needs it), project row
+       offset_linear on every sample, chain bench and row chain_linear,
+       ``make offset200`` at ss_cold and ss_hot.
+   * - R10
+     - The trimmed offset met 38 of 40 at ss_hot exactly, and the 200-sample
+       record at ss_hot was empty.
+     - medium
+     - R9's fix, and an offset bench that finds every operating point and
+       counts a sample with a failed one as a miss. In ``make offset200``
+       every one of 200 samples is linear and within 20 mV at both slow
+       corners: worst -13.7 mV at ss_cold and -17.2 mV at ss_hot, sigma 5.1
+       and 5.3 mV.
+     - trimmed_offset and offset_linear; runs/offset200_ss_cold.txt and
+       runs/offset200_ss_hot.txt, failures included; runs/crossed_offset.txt
+       (40 samples at fs_cold and at ss_hot with res low, every one linear
+       and within).
+   * - R11
+     - During the DAC's start-up kick the floating mid nodes of the stacked units
+       went to -3.2 V for about 0.1 us.
+     - medium
+     - A PMOS capacitor to vdd on each stack node takes the channel charge that
+       the falling gate line releases.
+     - The chain bench prints the DAC's lowest and highest inner node voltage at
+       every corner, and the project row dac_excursion holds both within 300 mV
+       of the rails; benches/dac_startup.sp shows the block alone.
+   * - R12
+     - The input pins rise well above their 0.35 V level during start-up, before
+       the loops settle; the mixer sees this.
+     - low
+     - Stated in the datasheet with its figure; not reduced (see the datasheet).
+     - chain bench prints input_peak_v and output_peak_v at every corner.
+   * - R13
+     - The output common mode sat 28 mV (tt) and 40 mV (ss) above VDD/2.
+     - low
+     - With R9: the divider's enable switches no longer pull the reference, the
+       loop's diode sees the steered sinks' Vds, and the pair's tail has room
+       at ss_cold.
+     - chain bench prints ocm_error_mv; project row output_cm (within 50 mV).

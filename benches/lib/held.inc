@@ -1,6 +1,7 @@
 .control
 * CODE HELD, AT 25 C AND AT THE CORNER'S TEMPERATURE
-* Runs after search.inc. A step is taken between the code and its neighbour
+* Runs after search.inc, and adds its own analyses that find no operating
+* point to failed_ops. A step is taken between the code and its neighbour
 * (one up, or one down from the top code) and counts in the direction of a
 * higher code. Every analysis makes a new plot, so results are carried between
 * them as variables. Variables are written {$name} because ngspice reads a
@@ -27,6 +28,11 @@ end
 alter vcode dc={$other}
 dc temp 25 25 1
 let vod_other_mv = 1000*(v(outp)-v(outn))
+let failed = {$failed_ops} + 1
+if length(vod_other_mv) > 0
+  let failed = {$failed_ops}
+end
+set failed_ops = {$&failed}
 let ocm_other_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
 let last_vod_mv = {$last_vod_mv}
 let last_ocm_mv = {$last_ocm_mv}
@@ -46,6 +52,11 @@ set iref_pin_25c_mv = {$&iref_mv}
 alter vcode dc={$code}
 dc rsrc 1.6k 2.4k 0.4k
 let vod_mv = 1000*(v(outp)-v(outn))
+let failed = {$failed_ops} + 1
+if length(vod_mv) = 3
+  let failed = {$failed_ops}
+end
+set failed_ops = {$&failed}
 let ocm_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
 let offset_at_code_mv = vod_mv[1]
 let ocm_at_code_mv = ocm_mv[1]
@@ -61,6 +72,11 @@ alter vcode dc={$neighbour}
 alter rsrc 2k
 op
 let vod_neighbour_mv = 1000*(v(outp)-v(outn))
+let failed = {$failed_ops} + 1
+if length(vod_neighbour_mv) > 0
+  let failed = {$failed_ops}
+end
+set failed_ops = {$&failed}
 let offset_mv = {$offset_mv}
 let step_mv = {$direction}*(vod_neighbour_mv - offset_mv)
 let ocm_corner_mv = {$ocm_corner_mv}
@@ -70,10 +86,12 @@ let ocm_25c_mv = {$ocm_25c_mv}
 * LINEARITY
 * A working chain moves Vod by 3.16 mV a code and holds its output common
 * mode within 100 mV of VDD/2. A sample that fails either test at either
-* temperature is clamped or railed, and counts as a miss whatever its offset.
+* temperature is clamped or railed, and counts as a miss whatever its offset,
+* as does a sample in which any analysis found no operating point.
 let step_ok = (step_25c_mv >= 1.58) & (step_25c_mv <= 6.32) & (step_mv >= 1.58) & (step_mv <= 6.32)
 let ocm_ok = (abs(ocm_25c_mv) <= 100) & (abs(ocm_corner_mv) <= 100)
-let linear = step_ok & ocm_ok
+let no_failed_op = {$failed_ops} = 0
+let linear = step_ok & ocm_ok & no_failed_op
 let within = linear & (abs(offset_mv) <= 20)
 let found = {$code}
 let at_rail = (found = 0) | (found = 255)
@@ -85,6 +103,7 @@ echo "step_25c_mv = {$step_25c_mv}"
 echo "step_mv = {$&step_mv}"
 echo "ocm_25c_mv = {$ocm_25c_mv}"
 echo "ocm_mv = {$ocm_corner_mv}"
+echo "failed_ops = {$failed_ops}"
 echo "linear = {$&linear}"
 echo "offset_mv = {$offset_mv}"
 echo "within = {$&within}"

@@ -6,13 +6,21 @@
 * last trial's code, Vod and output common mode in last_trial, last_vod_mv and
 * last_ocm_mv. Needs a plot to exist already. Variables are written {$name}
 * because ngspice reads a blank and a dollar as a comment in an included file.
+* An analysis that finds no operating point leaves no vectors: its comparison
+* is false, as a missing decision, and failed_ops counts it for held.inc.
 set code = 0
+set failed_ops = 0
 foreach weight 128 64 32 16 8 4 2 1
   let trial = {$code}+{$weight}
   set trial = {$&trial}
   alter vcode dc={$trial}
   dc temp 25 25 1
   let vod = v(outp)-v(outn)
+  let failed = {$failed_ops} + 1
+  if length(vod) > 0
+    let failed = {$failed_ops}
+  end
+  set failed_ops = {$&failed}
   let vod_mv = 1000*vod
   let ocm_mv = 1000*((v(outp)+v(outn))/2 - v(vdd)/2)
   set last_trial = {$trial}

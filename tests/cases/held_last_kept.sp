@@ -1,5 +1,5 @@
 Code held after a search whose last trial is kept, on a linear chain that drifts 0.1 mV/C
-* expect: code=93 offset_mv=7.19..7.21 offset_src1k6_mv=6.79..6.81 offset_src2k4_mv=7.59..7.61 step_25c_mv=3.19..3.21 step_mv=3.19..3.21 ocm_25c_mv=-0.01..0.01 ocm_mv=-0.01..0.01 linear=1 within=1 at_rail=0
+* expect: code=93 failed_ops=0 offset_mv=7.19..7.21 offset_src1k6_mv=6.79..6.81 offset_src2k4_mv=7.59..7.61 step_25c_mv=3.19..3.21 step_mv=3.19..3.21 ocm_25c_mv=-0.01..0.01 ocm_mv=-0.01..0.01 linear=1 within=1 at_rail=0
 .param vdd=1.8
 .temp 125
 vsup vdd 0 {vdd}

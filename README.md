@@ -37,6 +37,12 @@ inn --+    NMOS common gate               PMOS common gate|--> outn
 | quantizer | circuits/quantizer.spice | auto-zeroed preamplifier and regenerative latch, q rail to rail |
 | chain | circuits/chain.spice | the analog top, and an open form for the loop benches |
 | control | rtl/control.sv | search, gain decode, quantizer phases, code readout and load |
+| pga1 layout | layout/pga1.py | klayout.db script of the drawn core, pga1 with its switches and feedback resistors |
+
+The first stage is drawn (doc/pga1_layout.png, drawn by `make layout-png`), and
+every bench of the chain simulates the pga1 netlist extracted from the current
+layout. The other blocks are simulated from their schematics with junction
+areas and estimated wire loads between blocks.
 
 ## Results
 
@@ -51,8 +57,14 @@ the project's own tests (figure scripts, the bench libraries against known
 answers, the logic testbench and a d_cosim smoke deck), then `signoff run` on
 every configuration in signoff/.
 
-`make headroom` and `make offset200` are the recorded runs of the design review
-(R2 and R4); their results are in runs/.
+`make layout` writes build/gds/pga1.gds, which is never committed;
+signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
+its own bench.
+
+`make headroom`, `make offset200`, `make crossed` and `make crossed-offset` are
+the recorded runs of the design review; their results are in runs/, failures
+too. The crossed corners (benches/crossed_corners.toml) run on a copy of the
+project, so the locked corners stay as they are.
 
 ## Tools
 
@@ -60,8 +72,9 @@ every configuration in signoff/.
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list, signoff/pending, which CI prints. Besides
 signoff the project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog,
-Python 3 and the sky130A PDK under `PDK_ROOT`; `make` stops with a message when
-one of them is missing.
+Python 3 with KLayout's module (klayout.db, from PyPI where it is missing) and
+the sky130A PDK under `PDK_ROOT`; `make` stops with a message when one of them
+is missing. signoff runs KLayout, Magic and Netgen for the layout's checks.
 
 ## Documents
 
