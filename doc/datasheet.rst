@@ -112,6 +112,52 @@ tester therefore trims with the mixer connected and quiet:
 5. Check the offset hot and cold with the code held, writing it back through
    code_in and code_load after any reset.
 
+Start-up
+--------
+
+When en rises, the bias lines, the DAC and the two stages' loops start
+together, and for a short time the first stage's feedback pulls the input
+pins up through R_F before the input sinks have their current. The mixer's
+outputs must stand this excursion. The chain bench (en at 0.2 us, trim at
+3 us, the whole chain with the logic in d_cosim) prints the highest voltage of
+either input pin and either output between en and the trim; in the CI run of
+this release, on the extracted first stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - inp, inn peak (V)
+     - 1.68
+     - 1.58
+     - 1.10
+     - 1.93
+     - 1.42
+   * - outp, outn peak (V)
+     - 1.48
+     - 1.28
+     - 1.35
+     - 1.89
+     - 1.88
+   * - DAC nodes, lowest and highest (V)
+     - -0.13, 1.86
+     - -0.23, 1.71
+     - -0.13, 1.69
+     - -0.11, 2.03
+     - -0.07, 2.03
+
+The pins stay within the supply, and every node of the DAC within 0.3 V of the
+rails. By the trim, 2.8 us after en, the chain is linear at every corner (one
+code moves the output by 2.7 to 3.7 mV, and the output common mode is within
+20 mV of VDD/2), so the 5 us wait of the trim procedure has margin. The
+excursion is stated, not reduced: holding the inputs down would take a change
+in the first stage's start-up order and a new layout.
+
 Performance
 -----------
 

@@ -151,3 +151,20 @@ covers it.
        loop's diode sees the steered sinks' Vds, and the pair's tail has room
        at ss_cold.
      - chain bench prints ocm_error_mv; project row output_cm (within 50 mV).
+
+Crossed corners
+---------------
+
+Besides the five locked corners, ``make crossed`` ran every block's bench once
+at 1.62 V at the crossings the specification's ranges allow: sf and fs at
+-40 C and 125 C, ff at 125 C, and ss with res low at both temperatures
+(benches/crossed_corners.toml, on a copy of the project so the locked corners
+stay as they are), and ``make crossed-offset`` ran the offset bench with 40
+samples at fs_cold and at ss_hot with res low. Nothing failed
+(runs/crossed_corners.txt, runs/crossed_offset.txt). The closest figures:
+gain step 0.224 dB (limit 0.3) and pga1's loop 49.1 degrees (limit 45), both at
+ss_hot with res low; bandwidth 28.9 MHz (limit 25) at ff, 125 C, 1.62 V; pga2's
+loop 51.8 degrees at ss_cold with res low; every offset sample linear and
+within 20 mV (worst -11.3 mV). The typical-only bandwidth row (40 MHz) reads as
+missed there only because the run puts every row at the crossed corners; it is
+stated at tt alone.

@@ -46,7 +46,46 @@ areas and estimated wire loads between blocks.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec table (build/signoff/varbic/spec/table.md) from the
+CI run of commit 96fee16: `.ci/run` on a fresh clone with an empty HOME on
+2026-12-20, 17 minutes on 8 cores. Worst is the worst over the row's corners
+(or over the samples, for the mismatch rows); Least and Greatest span them.
+Every bench simulates the pga1 netlist extracted from the current layout; the
+other five blocks are simulated from their schematics, so signoff labels each
+figure "on the schematic". The rows not measured are those of the model, its
+logic bench and the flow, which are not built yet (signoff/pending). The same
+run signed off signoff/pga1.toml: DRC clean, LVS matched, and pga1's own gain
+steps on the extracted netlist.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst deviation of a 6 dB gain step from 6 dB, first stage extracted | at most 0.3 | 0.13053 | dB | ff_hot | 0.0115 | 0.13053 | met on the schematic |
+| -3 dB bandwidth at 30 dB, first stage extracted | at least 25 | 32.73 | MHz | ss_hot | 32.73 | 38.805 | met on the schematic |
+| -3 dB bandwidth at 30 dB at typical, first stage extracted | at least 40 | 44.273 | MHz | tt | 44.273 | 44.273 | met on the schematic (stretch) |
+| Absolute gain at the 30 dB setting, reported only | no limit | 30.053 | dB | tt | 28.583 | 31.504 | measured on the schematic (stretch) |
+| Bounding box of the drawn first stage, reported only | no limit | 32182 | um2 | the bounding box of pga1 | 32182 | 32182 | measured (stretch) |
+| Share of samples whose trimmed output offset at 30 dB is at most 20 mV (38 of 40), code found at 25 C by an eight-step DC search | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
+| Standard deviation of the output offset at 30 dB before trim, reported only | no limit | 68.685 | mV | ss_cold, sigma of 40 samples | 68.685 | 68.878 | measured on the schematic (stretch) |
+| Clock cycles from trim start to done, whole circuit with the logic in d_cosim, typical | at most 40 | 37 | cycles | tt | 37 | 37 | met on the schematic |
+| Clock cycles from trim start to done, whole circuit with the logic in d_cosim | at most 40 | 37 | cycles | tt | 37 | 37 | met on the schematic |
+| Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim, typical | at most 20 | 1.0816 | mV | tt | 1.0816 | 1.0816 | met on the schematic |
+| Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim | at most 20 | 2.9374 | mV | ss_cold | 0.67823 | 2.9374 | met on the schematic |
+| THD at 0.4 Vppd output, 2 MHz, 30 dB | at most -40 | -68.588 | dBc | ss_cold | -69.497 | -68.588 | met on the schematic |
+| Supply power, enabled, at the gain setting that draws most | at most 6 | 4.7331 | mW | tt | 4.7331 | 4.7331 | met on the schematic |
+| Phase margin of the output common-mode loop, worst gain setting | at least 55 | 67.642 | deg | ff_cold | 67.642 | 77.379 | met on the schematic |
+| Phase margin of the first stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 54.153 | deg | ff_hot | 54.153 | 83.791 | met on the schematic |
+| Phase margin of the second stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 63.219 | deg | ss_hot | 63.219 | 66.739 | met on the schematic |
+| Real-number model's trim code against the transistor-level code | at most 2 |  | LSB |  |  |  | not measured |
+| Failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Input-referred offset of the clocked quantizer after auto-zero, each mismatch sample; half a code of the offset budget | at most 1.6 | 0.59375 | mV | ss_cold sample 2 | 0.03125 | 0.59375 | met on the schematic |
+| Every sample of the trimmed-offset run is a working amplifier at 25 C and at the corner: a code step of 0.5 to 2 times 3.16 mV and the output common mode within 100 mV of VDD/2 | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
+| After trim the written-back neighbouring code moves Vod by 0.5 to 2 times 3.16 mV and the output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Furthest that a node of the DAC goes below vss or above vdd between en and the trim | at most 300 | 233.71 | mV | ss_cold | 74.224 | 233.71 | met on the schematic |
+| Output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.705 | mV | ss_cold | -2.8891 | 19.705 | met on the schematic |
 
 ## Commands
 
