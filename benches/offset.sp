@@ -13,12 +13,12 @@ set num_threads=1
 * try is cut short; KLU is faster per step. The chain turns 0.3 uA of error at
 * its input into 20 mV at its output, which the default reltol allows on a
 * 300 uA branch, so reltol is ten times tighter; a hundred times tighter left
-* some operating points with no solution at all. At 1e-4 one trial code of
-* one sample in 200 still found none, with a singular matrix at a PMOS body
-* node: nodes that no device ties down at DC (off switches, stack nodes)
-* stall gmin stepping. A 1 TOhm shunt on every node fixes them with 2 pA at
-* most, 4e-5 of one DAC unit; that sample then converges at once, and the
-* operating points take less time.
+* some operating points with no solution at all. At 1e-4 a few trial codes
+* in two of 200 samples still found none, with a singular matrix at a PMOS
+* body node, which points to nodes that no device holds at DC. A 1 TOhm shunt
+* on every node holds them with 2 pA at most, 4e-5 of one DAC unit; with it
+* every operating point of both 200-sample runs converged without the
+* transient fallback, and each sample takes less time.
 option klu itl1=10 reltol=1e-4 rshunt=1e12
 op
 let pretrim_mv = 1000*(v(outp)-v(outn))

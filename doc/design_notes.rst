@@ -247,28 +247,27 @@ A false operating point at the default reltol
 
 Trial codes with no operating point
    At reltol 1e-4 the first 200-sample runs at ss_cold and ss_hot (stopped
-   after 110 and 146 samples) had two samples, 56 and 92, in which a trial of
-   the search at 25 C found no operating point at all: gmin stepping, source
-   stepping and the transient operating point failed in turn, with a singular
-   matrix at a PMOS body node of pga2. The comparison on the missing Vod read
-   as false and dropped the trial bit. In sample 56 that was the right
+   after 110 and 146 samples) had two samples, 56 and 92, in which one or two
+   trials of the search at 25 C found no operating point at all: gmin stepping,
+   source stepping and the transient operating point failed in turn, with a
+   singular matrix at a PMOS body node of pga2. The comparison on the missing
+   Vod read as false and dropped the trial bit. In sample 56 that was the right
    decision by chance and the bench counted the sample as within; in sample 92
    it dropped 64, the search ended at code 63 with -208 mV, and the bench
-   printed no linear figure at all. A fallback to the transient operating
-   point, which held in 29 and 17 samples, also took most of each sample's
-   time. The singular matrix at a body node, and the cure below, point to
-   nodes that no device holds at DC. The offset bench now puts 1 TOhm from
+   printed no linear figure at all. The transient fallback, which some
+   operating point needed in 29 and 17 samples, was also the slowest part of
+   those samples. The singular matrix at a body node, and the cure below, point
+   to nodes that no device holds at DC. The offset bench now puts 1 TOhm from
    every node to ground (``rshunt``, 2 pA at most against a 50 nA DAC unit),
    under which the failing trial of sample 56 converged by dynamic gmin
-   stepping in 8 s and sample 1 moved by 3 uV. In the 200-sample runs that
-   followed (runs/), no analysis fell back to the transient operating point
-   or failed: sample 92 ended at code 122 with 1.6 mV at ss_cold, and sample
-   82, the false point of the default reltol, gave 0.22 mV again. Every
-   analysis of the search
-   and the held code that finds no operating point is counted in failed_ops,
-   and a sample with any is not linear, so a miss
-   (tests/cases/held_failed_op.sp). CI, in which the offset bench runs 80
-   samples, went from 42 minutes in the last landed run to 17.
+   stepping in 8 s and no figure of sample 1 moved by more than 3 uV. In the
+   200-sample runs that followed (runs/), no analysis fell back to the
+   transient operating point or failed: sample 92 ended at code 122 with 1.6 mV
+   at ss_cold, and sample 82, the false point of the default reltol, gave 0.22
+   mV again. Every analysis of the search and the held code that finds no
+   operating point is counted in failed_ops, and a sample with any is not
+   linear, so a miss (tests/cases/held_failed_op.sp). CI, in which the offset
+   bench runs 80 samples, went from 42 minutes in the last landed run to 17.
 
 A comparison read as a redirection
    In ``let x = (a > b)*a`` ngspice took ``> b)*a`` as an output file and
