@@ -23,6 +23,7 @@ option klu itl1=10 reltol=1e-4 rshunt=1e12
 op
 let pretrim_mv = 1000*(v(outp)-v(outn))
 echo "pretrim_mv = $&pretrim_mv"
+set search_temp = 25
 .endc
 
 .include benches/lib/search.inc

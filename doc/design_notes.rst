@@ -290,3 +290,43 @@ Device probes in the extracted first stage
    form of the chain with an ammeter in each R_F return and states the current
    as a share of M2's nominal 150 uA. The headroom record reads Vds and Vdsat
    by device name, so ``make headroom`` runs with ``--schematic``.
+
+Model and logic
+---------------
+
+A swapped DAC bit is invisible to the model's code
+   With the gate lines of bits 5 and 6 swapped, the model bench still gave a
+   code error of 0 LSB at tt (codes 97 and 223 in both). The model takes its bit
+   currents from the DAC's own block run, so it searches the same wrong DAC as
+   the transistors do. The bench now states the DAC's worst major-carry step
+   against its own LSB, and the project row dac_dnl (at most 0.5 LSB) reads
+   64 LSB with that slip; it is the planted fault dac_bits_swapped.
+
+Parameter reader dropped every name in Icarus
+   A ``case`` on a string inside the model's automatic parameter task compiled
+   but compared nothing at run time (an operand width error for each line), so
+   every parameter read as missing. The reader now compares the names in an
+   ``if`` chain.
+
+One clock cycle too many in the model's trim count
+   The model's trim testbench read trim_done in the same time step as the clock
+   edge that set it, so it counted 38 cycles against the chain's 37. It now reads
+   1 ns after the edge.
+
+Model records read the previous trim's code
+   In the first 1,000-draw run the code of each draw had no relation to its
+   offset. trim_done stays high from one trim until the next search starts, two
+   synchroniser cycles after trim rises, and the loop took the old code at once.
+   Both record testbenches now wait four clock cycles after trim and stop unless
+   trim_done has fallen.
+
+Logic bench with a relative run folder
+   ``make test-logic`` gave the runner build/tests/logic, and vvp, started in
+   that folder, could not find the image named relative to the project. The
+   runner makes the folder absolute, and its stand-in tools now check the path.
+
+The trim transient's code vector
+   The chain bench's trim library overwrites the saved node ``code`` with the
+   scalar code found, so a waveform file written after it held one value. The
+   trim curve reads the neighbouring code presented on code_in (``next``) and
+   takes one less, which fails with a message for the top code.

@@ -80,8 +80,9 @@ covers it.
      - high
      - The control logic holds pga1 at x4 and pga2 at x8 from the first cycle of
        a search until trim_done, then restores the decode of g.
-     - The logic testbench starts a search with g = 0 and checks the selects in
-       every cycle.
+     - The logic bench (benches/logic_tb.sv, around the chain model) trims from
+       every gain code, g = 0 first, and checks the selects in every cycle; the
+       planted fault control_search_gain_dropped must fail it.
    * - S2
      - No bench runs the quantizer with mismatch, so a failed auto-zero passes every
        row; the budget also lacked the quantizer's residual and a full code of

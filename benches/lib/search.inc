@@ -1,8 +1,8 @@
 .control
-* EIGHT-STEP DC SEARCH AT 25 C
-* Eight operating points at 25 C, one for each trial code on vcode. A higher
-* code makes the output more positive, so a trial bit stays while the output is
-* still negative. Leaves the result in the variable code and on vcode, and the
+* EIGHT-STEP DC SEARCH
+* Eight operating points at the temperature in the variable search_temp, one
+* for each trial code on vcode. A higher code makes the output more positive,
+* so a trial bit stays while the output is still negative. Leaves the result in the variable code and on vcode, and the
 * last trial's code, Vod and output common mode in last_trial, last_vod_mv and
 * last_ocm_mv. Needs a plot to exist already. Variables are written {$name}
 * because ngspice reads a blank and a dollar as a comment in an included file.
@@ -14,7 +14,7 @@ foreach weight 128 64 32 16 8 4 2 1
   let trial = {$code}+{$weight}
   set trial = {$&trial}
   alter vcode dc={$trial}
-  dc temp 25 25 1
+  dc temp {$search_temp} {$search_temp} 1
   let vod = v(outp)-v(outn)
   let failed = {$failed_ops} + 1
   if length(vod) > 0

@@ -23,6 +23,7 @@ boutn outn 0 v = 0.9 - v(vod)/2
 .control
 set num_threads=1
 op
+set search_temp = 25
 .endc
 
 .include benches/lib/search.inc

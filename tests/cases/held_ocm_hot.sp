@@ -20,6 +20,7 @@ boutn outn 0 v = v(ocm) - v(vod)/2
 .control
 set num_threads=1
 op
+set search_temp = 25
 .endc
 
 .include benches/lib/search.inc

@@ -13,6 +13,7 @@ boutn outn 0 v = 0.9 - (v(code) - 255 - 0.5)*1.6m
 .control
 set num_threads=1
 op
+set search_temp = 25
 .endc
 
 .include benches/lib/search.inc

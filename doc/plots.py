@@ -1,0 +1,326 @@
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SETTINGS = range(6)
+STEP_DB = 6.0
+STEP_LIMIT_DB = 0.3
+OFFSET_LIMIT_MV = 20.0
+TRIM_COLUMNS = ["trim", "trim_done", "next", "vod", "inp", "inn"]
+DOC = os.path.dirname(os.path.abspath(__file__))
+
+
+class PlotError(Exception):
+    pass
+
+
+# READERS
+def read_table(path, columns):
+    # whitespace columns under a header line, as wrdata writes with wr_vecnames
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise PlotError(f"{path}: empty")
+    header = lines[0]
+    for name in columns:
+        if name not in header:
+            raise PlotError(f"{path}: no column {name} (header: {' '.join(header)})")
+    data = {name: [] for name in columns}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise PlotError(f"{path}:{number}: expected {len(header)} columns, got {len(fields)}")
+        for name in columns:
+            data[name].append(to_float(fields[header.index(name)], f"{path}:{number}"))
+    if len(data[columns[0]]) < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    return data
+
+
+def to_float(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{where}: not a number: {text}") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: {text}")
+    return value
+
+
+def read_values(path, names):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    for name in names:
+        if name not in values:
+            raise PlotError(f"{path}: {name} was not printed")
+        if not math.isfinite(values[name]):
+            raise PlotError(f"{path}: {name} is {values[name]}")
+    return {name: values[name] for name in names}
+
+
+def read_csv_rows(path, row):
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise PlotError(f"{path}: no row, where and value columns")
+            rows = [entry for entry in reader if entry["row"] == row]
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise PlotError(f"{path}: no {row} row")
+    return rows
+
+
+def netlist_label(run):
+    # signoff heads each cell of cells.spice with "* NAME", or "* NAME, extracted by TOOL"
+    path = os.path.join(run, "cells.spice")
+    try:
+        with open(path) as handle:
+            heads = [line[1:].strip() for line in handle if line.startswith("* ")]
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    extracted = [head.split(",")[0] for head in heads if ", extracted" in head]
+    cells = [head for head in heads if " " not in head]
+    if not extracted and not cells:
+        raise PlotError(f"{path}: no cell headings")
+    if not extracted:
+        return "schematic"
+    if not cells:
+        return f"{', '.join(extracted)} extracted"
+    return f"{', '.join(extracted)} extracted, other blocks schematic"
+
+
+def read_response(folder, corner):
+    run = os.path.join(folder, "spec", "response", corner)
+    curves = {}
+    for setting in SETTINGS:
+        data = read_table(os.path.join(run, f"response_g{setting}.txt"), ["frequency", "gain_db"])
+        curves[setting] = (data["frequency"], data["gain_db"])
+    return curves, netlist_label(run)
+
+
+def read_step_errors(folder):
+    # corners in the order of the gain_step rows, each with its five steps less 6 dB
+    corners = [entry["where"] for entry in read_csv_rows(os.path.join(folder, "spec", "values.csv"), "gain_step")]
+    errors = {}
+    labels = set()
+    for corner in corners:
+        run = os.path.join(folder, "spec", "gain", corner)
+        names = [f"step{k}_db" for k in range(1, len(SETTINGS))]
+        steps = read_values(os.path.join(run, "post.log"), names)
+        errors[corner] = [steps[name] - STEP_DB for name in names]
+        labels.add(netlist_label(run))
+    if len(labels) != 1:
+        raise PlotError(f"{folder}: corners on different netlists: {sorted(labels)}")
+    return errors, labels.pop()
+
+
+def read_offsets(folder):
+    # before trim is Vod at code 128, after trim at the code found by the search, both at the corner
+    rows = read_csv_rows(os.path.join(folder, "spec", "values.csv"), "trimmed_offset")
+    match = re.match(r"^(\w+), mean of (\d+) samples$", rows[0]["where"])
+    if len(rows) != 1 or not match:
+        raise PlotError(f"{folder}: expected one trimmed_offset row of one corner's samples")
+    corner, count = match.group(1), int(match.group(2))
+    before, after = [], []
+    labels = set()
+    for sample in range(1, count + 1):
+        run = os.path.join(folder, "spec", "offset", f"{corner}_sample_{sample}")
+        values = read_values(os.path.join(run, "run.log"), ["pretrim_mv", "offset_mv"])
+        before.append(values["pretrim_mv"])
+        after.append(values["offset_mv"])
+        labels.add(netlist_label(run))
+    if len(labels) != 1:
+        raise PlotError(f"{folder}: samples on different netlists: {sorted(labels)}")
+    return corner, before, after, labels.pop()
+
+
+def read_trim(folder, corner):
+    # wrdata without wr_singlescale: a time column before each of the six vectors
+    run = os.path.join(folder, "spec", "chain", corner)
+    path = os.path.join(run, "trim_transient.txt")
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    data = {name: [] for name in ["time"] + TRIM_COLUMNS}
+    for number, fields in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        if len(fields) != 2 * len(TRIM_COLUMNS):
+            raise PlotError(f"{where}: expected {2 * len(TRIM_COLUMNS)} columns, got {len(fields)}")
+        numbers = [to_float(field, where) for field in fields]
+        if any(numbers[k] != numbers[0] for k in range(0, len(numbers), 2)):
+            raise PlotError(f"{where}: time columns differ")
+        data["time"].append(numbers[0])
+        for k, name in enumerate(TRIM_COLUMNS):
+            data[name].append(numbers[2 * k + 1])
+    if len(data["time"]) < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    data["code"] = [readout_code(value, path) for value in data.pop("next")]
+    return data, netlist_label(run)
+
+
+def readout_code(following, path):
+    # The bench's node code is shadowed by its found code in the saved vectors, so the code is
+    # taken from the neighbour presented on code_in, one up or 254 for the top code.
+    nearest = round(following)
+    if nearest >= 254:
+        raise PlotError(f"{path}: code_in reads {following:.3g}, the readout code is 253 or 255")
+    return nearest - 1
+
+
+# FIGURES
+def figure(rows=1, heights=None, shared=False):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.titlesize": 9})
+    fig, axes = plt.subplots(rows, 1, figsize=(6, 4), dpi=100, sharex=shared,
+                             gridspec_kw={"height_ratios": heights} if heights else None)
+    return plt, fig, axes
+
+
+def save(plt, fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"plots: wrote {path}")
+
+
+def draw_response(curves, label, corner, path):
+    plt, fig, axis = figure()
+    for setting, (freqs, gains) in curves.items():
+        axis.semilogx(freqs, gains, label=f"g = {setting} ({STEP_DB * setting:.0f} dB)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("Vod / (Iin x 2 kOhm) (dB)")
+    axis.set_title(f"Gain against frequency at each setting\n{corner}, {label}")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="lower left", fontsize=7)
+    save(plt, fig, path)
+
+
+def draw_step_errors(errors, label, path):
+    plt, fig, axis = figure()
+    corners = list(errors)
+    for k in range(len(SETTINGS) - 1):
+        xs = [n + 0.1 * (k - 2) for n in range(len(corners))]
+        axis.plot(xs, [errors[corner][k] for corner in corners], "o", markersize=4,
+                  label=f"step {k + 1}: g = {k} to {k + 1}")
+    for limit in (-STEP_LIMIT_DB, STEP_LIMIT_DB):
+        axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    axis.axhline(0.0, color="grey", linewidth=0.5)
+    axis.set_xticks(range(len(corners)), corners)
+    axis.set_ylabel("step - 6 dB (dB)")
+    reach = max(1.5 * STEP_LIMIT_DB, 1.1 * max(abs(error) for steps in errors.values() for error in steps))
+    axis.set_ylim(-reach, reach)
+    axis.set_title(f"Gain step error at each corner\n{label}")
+    axis.legend(loc="lower right", fontsize=7, ncol=2)
+    fig.text(0.01, 0.01, f"dashed: limit of {STEP_LIMIT_DB} dB", fontsize=7)
+    save(plt, fig, path)
+
+
+def draw_offsets(runs, label, path):
+    plt, fig, (before_axis, after_axis) = figure(rows=2)
+    for corner, before, after in runs:
+        sigma = statistics_sigma(before)
+        before_axis.hist(before, bins=30, histtype="step", label=f"{corner}, sigma {sigma:.1f} mV")
+        after_axis.hist(after, bins=30, histtype="step", label=f"{corner}, worst {max(map(abs, after)):.1f} mV")
+    for limit in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
+        after_axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    count = len(runs[0][1])
+    fig.suptitle(f"Output offset at 30 dB, {count} mismatch samples at each corner\n{label}", fontsize=9)
+    before_axis.set_title("before trim, code 128", fontsize=8)
+    after_axis.set_title(f"after trim, code found at 25 C, dashed: {OFFSET_LIMIT_MV:.0f} mV limit", fontsize=8)
+    for axis in (before_axis, after_axis):
+        axis.set_ylabel("samples")
+        axis.legend(loc="upper right", fontsize=7)
+    after_axis.set_xlabel("Vod (mV)")
+    save(plt, fig, path)
+
+
+def statistics_sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def draw_trim(data, label, corner, path):
+    plt, fig, (vod_axis, code_axis, logic_axis) = figure(rows=3, heights=[3, 1.5, 1.2], shared=True)
+    time_us = [t * 1e6 for t in data["time"]]
+    vod_axis.plot(time_us, [v * 1e3 for v in data["vod"]], linewidth=0.7)
+    vod_axis.set_ylabel("Vod (mV)")
+    vod_axis.set_title(f"Trim transient, whole chain with the logic in d_cosim\n{corner}, {label}")
+    code_axis.step(time_us, data["code"], where="post", linewidth=0.8)
+    code_axis.set_ylabel("code read")
+    code_axis.set_ylim(-20, 280)
+    for start, end, code in plateaus(data["time"], data["code"]):
+        if end - start >= 0.2e-6:
+            code_axis.annotate(str(code), (start * 1e6, code), textcoords="offset points", xytext=(3, 3), fontsize=7)
+    logic_axis.plot(time_us, data["trim"], label="trim", linewidth=0.8)
+    logic_axis.plot(time_us, data["trim_done"], label="trim_done", linewidth=0.8)
+    logic_axis.set_ylabel("V")
+    logic_axis.set_xlabel("time (us)")
+    logic_axis.legend(loc="upper left", fontsize=7)
+    for axis in (vod_axis, code_axis, logic_axis):
+        axis.grid(True, linewidth=0.3)
+    save(plt, fig, path)
+
+
+def plateaus(times, values):
+    start = 0
+    for k in range(1, len(values) + 1):
+        if k == len(values) or values[k] != values[start]:
+            yield times[start], times[k - 1], values[start]
+            start = k
+
+
+# COMMAND LINE
+def main(argv):
+    parser = argparse.ArgumentParser(prog="plots.py", description="Draws the datasheet's curves from signoff runs.")
+    parser.add_argument("--response", required=True, help="signoff sim --out folder of the response bench")
+    parser.add_argument("--gain", required=True, help="signoff sim --out folder of the gain bench over corners")
+    parser.add_argument("--chain", required=True, help="signoff sim --out folder of the chain bench")
+    parser.add_argument("--offset", required=True, nargs="+", help="--out folders of sampled offset runs")
+    parser.add_argument("--corner", default="tt", help="corner of the response and chain runs")
+    parser.add_argument("--out", default=DOC, help="folder for the PNGs")
+    args = parser.parse_args(argv[1:])
+    try:
+        curves, response_label = read_response(args.response, args.corner)
+        errors, gain_label = read_step_errors(args.gain)
+        offsets = [read_offsets(folder) for folder in args.offset]
+        offset_labels = {run[3] for run in offsets}
+        if len(offset_labels) != 1 or len({len(run[1]) for run in offsets}) != 1:
+            raise PlotError("the offset runs differ in netlist or in sample count")
+        trim, trim_label = read_trim(args.chain, args.corner)
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        print("plots: matplotlib is not installed; make plots installs it in build/venv", file=sys.stderr)
+        return 1
+    draw_response(curves, response_label, args.corner, os.path.join(args.out, "gain_response.png"))
+    draw_step_errors(errors, gain_label, os.path.join(args.out, "step_error.png"))
+    draw_offsets([run[:3] for run in offsets], offset_labels.pop(), os.path.join(args.out, "offset_trim.png"))
+    draw_trim(trim, trim_label, args.corner, os.path.join(args.out, "trim_transient.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,178 @@
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import plots  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "plots")
+LABEL = "pga1 extracted, other blocks schematic"
+
+
+class CaseCopy(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = os.path.join(self.folder.name, "plots")
+        shutil.copytree(CASES, self.root)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def path(self, *parts):
+        return os.path.join(self.root, *parts)
+
+    def rewrite(self, path, old, new):
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+
+
+class Response(CaseCopy):
+    def test_known_curves(self):
+        curves, label = plots.read_response(self.path("response"), "tt")
+        self.assertEqual(sorted(curves), [0, 1, 2, 3, 4, 5])
+        freqs, gains = curves[3]
+        self.assertEqual(freqs, [1e5, 1e6, 1e7])
+        self.assertEqual(gains, [18.5, 18.25, 8.5])
+        self.assertEqual(label, LABEL)
+
+    def test_missing_setting_fails(self):
+        os.remove(self.path("response", "spec", "response", "tt", "response_g4.txt"))
+        with self.assertRaises(plots.PlotError):
+            plots.read_response(self.path("response"), "tt")
+
+    def test_missing_column_fails(self):
+        self.rewrite(self.path("response", "spec", "response", "tt", "response_g2.txt"), "gain_db", "vdb")
+        with self.assertRaises(plots.PlotError):
+            plots.read_response(self.path("response"), "tt")
+
+    def test_garbled_row_fails(self):
+        self.rewrite(self.path("response", "spec", "response", "tt", "response_g0.txt"), "2.5000000000e-01 -2.5", "2.5OOe-01 -2.5")
+        with self.assertRaises(plots.PlotError):
+            plots.read_response(self.path("response"), "tt")
+
+    def test_other_corner_is_missing(self):
+        with self.assertRaises(plots.PlotError):
+            plots.read_response(self.path("response"), "ss_hot")
+
+
+class StepErrors(CaseCopy):
+    def test_known_errors_in_row_order(self):
+        errors, label = plots.read_step_errors(self.path("gain"))
+        self.assertEqual(list(errors), ["ss_cold", "tt"])
+        expected = {"tt": [0.1, -0.05, 0.0, 0.02, -0.3], "ss_cold": [-0.25, 0.2, 0.0, 0.0, 0.0]}
+        for corner, steps in expected.items():
+            for got, want in zip(errors[corner], steps):
+                self.assertAlmostEqual(got, want, places=9)
+        self.assertEqual(label, LABEL)
+
+    def test_missing_step_fails(self):
+        self.rewrite(self.path("gain", "spec", "gain", "tt", "post.log"), "step3_db = 6.0\n", "")
+        with self.assertRaises(plots.PlotError):
+            plots.read_step_errors(self.path("gain"))
+
+    def test_missing_log_fails(self):
+        os.remove(self.path("gain", "spec", "gain", "ss_cold", "post.log"))
+        with self.assertRaises(plots.PlotError):
+            plots.read_step_errors(self.path("gain"))
+
+    def test_no_step_rows_fails(self):
+        self.rewrite(self.path("gain", "spec", "values.csv"), "gain_step,", "gain_steps,")
+        with self.assertRaises(plots.PlotError):
+            plots.read_step_errors(self.path("gain"))
+
+    def test_missing_value_column_fails(self):
+        self.rewrite(self.path("gain", "spec", "values.csv"), "row,where,value,", "row,where,worst,")
+        with self.assertRaises(plots.PlotError):
+            plots.read_step_errors(self.path("gain"))
+
+
+class Offsets(CaseCopy):
+    def test_known_samples(self):
+        corner, before, after, label = plots.read_offsets(self.path("offset"))
+        self.assertEqual(corner, "ss_hot")
+        self.assertEqual(before, [-50.5, 12.25, 80.0])
+        self.assertEqual(after, [3.5, -1.25, 19.0])
+        self.assertEqual(label, LABEL)
+
+    def test_missing_sample_fails(self):
+        shutil.rmtree(self.path("offset", "spec", "offset", "ss_hot_sample_2"))
+        with self.assertRaises(plots.PlotError):
+            plots.read_offsets(self.path("offset"))
+
+    def test_missing_figure_fails(self):
+        self.rewrite(self.path("offset", "spec", "offset", "ss_hot_sample_3", "run.log"), "offset_mv = 19.0", "offset_mv = nan")
+        with self.assertRaises(plots.PlotError):
+            plots.read_offsets(self.path("offset"))
+
+    def test_no_sampled_row_fails(self):
+        self.rewrite(self.path("offset", "spec", "values.csv"), "mean of 3 samples", "tt")
+        with self.assertRaises(plots.PlotError):
+            plots.read_offsets(self.path("offset"))
+
+
+class Trim(CaseCopy):
+    def test_known_columns(self):
+        data, label = plots.read_trim(self.path("chain"), "tt")
+        self.assertEqual(data["time"], [0.0, 3e-6, 6.7e-6, 7.5e-6])
+        self.assertEqual(data["trim"], [0.0, 1.8, 1.8, 0.0])
+        self.assertEqual(data["trim_done"], [0.0, 0.0, 1.8, 1.8])
+        self.assertEqual(data["code"], [0, 128, 97, 98])
+        self.assertEqual(data["vod"], [-0.002, 0.095, -0.001, 0.002])
+        self.assertEqual(data["inp"], [0.3, 1.2, 1.2, 1.2])
+        self.assertEqual(data["inn"], [0.31, 1.21, 1.19, 1.2])
+        self.assertEqual(label, LABEL)
+
+    def test_top_code_is_ambiguous(self):
+        self.assertEqual(plots.readout_code(253.0004, "x"), 252)
+        with self.assertRaises(plots.PlotError):
+            plots.readout_code(254.0, "x")
+
+    def test_short_row_fails(self):
+        path = self.path("chain", "spec", "chain", "tt", "trim_transient.txt")
+        with open(path, "a") as handle:
+            handle.write(" 8e-6 0 8e-6 1.8 8e-6 99 8e-6 0.002 8e-6 1.2\n")
+        with self.assertRaises(plots.PlotError):
+            plots.read_trim(self.path("chain"), "tt")
+
+    def test_time_columns_differ_fails(self):
+        path = self.path("chain", "spec", "chain", "tt", "trim_transient.txt")
+        self.rewrite(path, "7.5000000000e-06  2.0000000000e-03", "7.6000000000e-06  2.0000000000e-03")
+        with self.assertRaises(plots.PlotError):
+            plots.read_trim(self.path("chain"), "tt")
+
+    def test_missing_file_fails(self):
+        os.remove(self.path("chain", "spec", "chain", "tt", "trim_transient.txt"))
+        with self.assertRaises(plots.PlotError):
+            plots.read_trim(self.path("chain"), "tt")
+
+
+class Netlist(CaseCopy):
+    def test_all_schematic(self):
+        path = self.path("chain", "spec", "chain", "tt", "cells.spice")
+        self.rewrite(path, "* pga1, extracted by Magic\n", "* pga1\n")
+        self.assertEqual(plots.netlist_label(os.path.dirname(path)), "schematic")
+
+    def test_missing_cells_fails(self):
+        os.remove(self.path("chain", "spec", "chain", "tt", "cells.spice"))
+        with self.assertRaises(plots.PlotError):
+            plots.read_trim(self.path("chain"), "tt")
+
+
+class CommandLine(CaseCopy):
+    def arguments(self):
+        return ["plots.py", "--response", self.path("response"), "--gain", self.path("gain"),
+                "--chain", self.path("chain"), "--offset", self.path("offset"), "--out", self.folder.name]
+
+    def test_missing_folder_exits_nonzero(self):
+        shutil.rmtree(self.path("gain"))
+        self.assertEqual(plots.main(self.arguments()), 1)
+        self.assertFalse(os.path.exists(os.path.join(self.folder.name, "gain_response.png")))
+
+
+if __name__ == "__main__":
+    unittest.main()
