@@ -267,6 +267,20 @@ module logic_tb;
     repeat (SETTLE_CYCLES) @(posedge clk);
   endtask
 
+  // RESET RELEASE WITH TRIM HIGH
+  // No search may start, and the logic must sit at its reset state for longer than a search.
+  task automatic release_reset();
+    bit quiet;
+    @(negedge clk) rst_n = 1'b1;
+    quiet = 1'b1;
+    repeat (TRIM_LIMIT + 5) begin
+      @(posedge clk);
+      #1ns;
+      quiet &= !trim_done && !az && !strobe && d == 8'h80 && code == 8'h80 && selects == decode(g);
+    end
+    check(quiet, "a search started on reset release with trim held high");
+  endtask
+
   // STIMULUS
   initial begin
     logic [7:0] found, first, again;
@@ -289,14 +303,7 @@ module logic_tb;
     check(selects == decode(g), $sformatf("selects %b in reset", selects));
     #190ns en = 1'b1;
     #100ns;
-    @(negedge clk) rst_n = 1'b1;
-    quiet = 1'b1;
-    repeat (TRIM_LIMIT + 5) begin
-      @(posedge clk);
-      #1ns;
-      quiet &= !trim_done && !az && !strobe && d == 8'h80 && code == 8'h80 && selects == decode(g);
-    end
-    check(quiet, "a search started on reset release with trim held high");
+    release_reset();
 
     // GAIN DECODE
     for (int gain = 0; gain < 8; gain++) begin
@@ -395,14 +402,7 @@ module logic_tb;
     check(d == 8'h80 && code == 8'h80 && !trim_done && !az && !strobe,
           $sformatf("reset during a search left code %0d, d %0d, trim_done %b", code, d, trim_done));
     check(selects == decode(g), $sformatf("selects %b in reset", selects));
-    @(negedge clk) rst_n = 1'b1;
-    quiet = 1'b1;
-    repeat (TRIM_LIMIT + 5) begin
-      @(posedge clk);
-      #1ns;
-      quiet &= !trim_done && !az && !strobe && d == 8'h80 && selects == decode(g);
-    end
-    check(quiet, "a search started on reset release with trim held high");
+    release_reset();
     trim_and_check(3'd4, 1'b0, 1'b1, found);
 
     if (failures > MESSAGE_LIMIT) $display("%0d more failed checks not listed", failures - MESSAGE_LIMIT);

@@ -13,6 +13,7 @@ TEST_CURRENT2 = 2e-6  # second stage, 32 mV at x8
 SWING_CURRENT = 30e-6  # drives the output well past its swing
 NOMINAL_SINK = 150e-6  # first stage output current, each side
 INPUTS_UA = (1.5, -4.0)  # chain bench's input, and one that exercises the upper bits
+NOMINAL_STEP_MV = 3.16  # one 50 nA code at 30 dB
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -86,6 +87,11 @@ def read_ac(path):
     return rows
 
 
+def linear(step_mv, ocm_mv, nominal_step_mv=NOMINAL_STEP_MV):
+    """A code step of 0.5 to 2 times its nominal size and the output common mode within 100 mV."""
+    return 0.5 * nominal_step_mv <= step_mv <= 2 * nominal_step_mv and abs(ocm_mv) <= 100
+
+
 def code_error(model_codes, transistor_codes):
     if len(model_codes) != len(transistor_codes) or not model_codes:
         raise FigureError("model and transistor codes do not pair up")
@@ -104,7 +110,7 @@ xbias vdd 0 iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant bias
 """
 
 
-POINTS = (("zero", 0), ("plus", 1), ("minus", -1))
+POINTS = (("plus", 1), ("minus", -1), ("zero", 0))  # zero last, where the levels are read
 
 
 def stage1_points(name):
@@ -132,7 +138,7 @@ echo "vod_{name}_{label} = $&vod"
     return "".join(lines)
 
 
-def stage1_deck(header, netlist, vdd, vx):
+def stage1_deck(header, netlist, vdd, vx, settings=STAGE1_SETTINGS, ac=True):
     lines = [preamble("first stage with the trim DAC at mid-scale", header, netlist), f"""
 * MIXER
 rsrc inp inn 2k
@@ -159,7 +165,7 @@ vxn xn 0 {vx}
 .control
 option reltol=1e-4
 """]
-    for name, (x2, x4) in STAGE1_SETTINGS.items():
+    for name, (x2, x4) in settings.items():
         lines.append(f"""
 * SETTING {name}
 alter vsel12 dc={x2 * vdd}
@@ -171,8 +177,9 @@ let level_idac = v(idac)
 echo "v_inp_{name} = $&level_inp"
 echo "v_inn_{name} = $&level_inn"
 echo "v_idac_{name} = $&level_idac"
-alter iin dc=0
-ac dec 20 1e5 1e10
+""")
+        if ac:
+            lines.append(f"""ac dec 20 1e5 1e10
 let response = mag((i(vxn) - i(vxp))/2)
 wrdata stage1_{name}.txt response
 """)
@@ -288,6 +295,22 @@ op
 .control
 echo "code = $code"
 echo "failed_ops = $failed_ops"
+
+* LINEARITY AT THE CODE FOUND
+dc temp {temp} {temp} 1
+let vod_found = 1000*(v(outp) - v(outn))
+let ocm_mv = 1000*((v(outp) + v(outn))/2 - v(vdd)/2)
+echo "ocm_mv = $&ocm_mv"
+* the next analysis starts a new plot, so the vectors above go into variables
+set vod_found = "$&vod_found"
+let neighbour = $code + 1
+if $code eq 255
+  let neighbour = 254
+end
+alter vcode dc=$&neighbour
+dc temp {temp} {temp} 1
+let step_mv = abs(1000*(v(outp) - v(outn)) - $vod_found)
+echo "step_mv = $&step_mv"
 .endc
 .end
 """
@@ -333,6 +356,21 @@ class Runner:
         return codes
 
 
+def dac_run(runner, header, netlist, stage1):
+    """The DAC alone into the first stage's input levels at x4: its code-0 and bit currents."""
+    dac = runner.spice("dac", dac_deck(header, netlist, need(stage1, "v_inp_x4"), need(stage1, "v_inn_x4"),
+                                       need(stage1, "v_idac_x4")))
+    currents = {}
+    for code in [0, 255] + [1 << k for k in range(8)]:
+        currents[code] = need(dac, f"dac_{code}")
+    zero, bits, full, dnl = dac_weights(currents)
+    parameters = {"dac_zero": zero}
+    for k, current in enumerate(bits):
+        parameters[f"dac_bit{k}"] = current
+    figures = {"dac_lsb_na": 1e9 * full / 255, "dac_range_ua": 1e6 * full, "dac_dnl_lsb": dnl}
+    return parameters, figures
+
+
 def characterise(runner, header, netlist, vdd):
     figures = {}
     parameters = {}
@@ -353,18 +391,9 @@ def characterise(runner, header, netlist, vdd):
     common = need(stage1, "common_x4_zero")
 
     # DAC
-    dac = runner.spice("dac", dac_deck(header, netlist, need(stage1, "v_inp_x4"), need(stage1, "v_inn_x4"),
-                                       need(stage1, "v_idac_x4")))
-    currents = {}
-    for code in [0, 255] + [1 << k for k in range(8)]:
-        currents[code] = need(dac, f"dac_{code}")
-    zero, bits, full, dnl = dac_weights(currents)
-    parameters["dac_zero"] = zero
-    for k, current in enumerate(bits):
-        parameters[f"dac_bit{k}"] = current
-    figures["dac_lsb_na"] = 1e9 * full / 255
-    figures["dac_range_ua"] = 1e6 * full
-    figures["dac_dnl_lsb"] = dnl
+    dac_parameters, dac_figures = dac_run(runner, header, netlist, stage1)
+    parameters.update(dac_parameters)
+    figures.update(dac_figures)
 
     # SECOND STAGE
     stage2 = runner.spice("stage2", stage2_deck(header, netlist, vdd, common))
@@ -413,6 +442,18 @@ def main():
     if not all([folder, header, netlist, temp, vdd]):
         raise FigureError("run under signoff: SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP and _VDD are needed")
     runner = Runner(root, folder)
+
+    # DAC ALONE
+    # The short form for the DAC's own row: the first stage's input levels at x4, with the second
+    # stage's input taken at its nominal 0.35 V below vdd, then the DAC's currents.
+    if "--dac" in sys.argv[1:]:
+        levels = runner.spice("stage1_levels", stage1_deck(header, netlist, float(vdd), float(vdd) - 0.35,
+                                                           {"x4": STAGE1_SETTINGS["x4"]}, ac=False))
+        _, figures = dac_run(runner, header, netlist, levels)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
     parameters, figures = characterise(runner, header, netlist, float(vdd))
     path = os.path.join(folder, "parameters.txt")
     write_parameters(path, parameters, corner)
@@ -424,6 +465,12 @@ def main():
         search = runner.spice(f"search{index}", search_deck(header, netlist, current * 1e-6, temp))
         if need(search, "failed_ops") != 0:
             raise FigureError(f"the search at {current} uA had operating points that failed")
+        step, ocm = need(search, "step_mv"), need(search, "ocm_mv")
+        figures[f"transistor_step{index}_mv"] = step
+        figures[f"transistor_ocm{index}_mv"] = ocm
+        if not linear(step, ocm):
+            raise FigureError(f"the chain is not linear at the code found for {current} uA: "
+                              f"a code moves Vod by {step:.3g} mV, output common mode {ocm:.3g} mV from VDD/2")
         transistor_codes.append(int(need(search, "code")))
 
     for index, current in enumerate(INPUTS_UA):

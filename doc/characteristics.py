@@ -4,28 +4,29 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
-# parameter, rows of values.csv, unit, digits, how samples are reduced, where the figure comes from
+# parameter, rows of values.csv, limit, unit, digits, how samples are reduced, where the figure comes from
 TABLE = [
-    ("Gain at the 30 dB setting", ["gain_30db"], "dB", 2, None, "chain"),
-    ("Worst 6 dB step error", ["gain_step"], "dB", 3, None, "chain"),
-    ("-3 dB bandwidth at 30 dB", ["bandwidth", "bandwidth_typical"], "MHz", 1, None, "chain"),
-    ("THD at 0.4 Vppd, 2 MHz, 30 dB", ["thd"], "dBc", 1, None, "chain"),
-    ("Supply power, most drawing setting", ["power"], "mW", 2, None, "chain"),
-    ("Output offset before trim, sigma of 40 samples", ["pretrim_spread"], "mV", 1, None, "chain"),
-    ("Samples within 20 mV after trim, share of 40", ["trimmed_offset"], "", 2, None, "chain"),
-    ("Offset after trim with a 1.6 kOhm source, sigma", ["offset_source_low"], "mV", 1, None, "chain"),
-    ("Offset after trim with a 2.4 kOhm source, sigma", ["offset_source_high"], "mV", 1, None, "chain"),
-    ("Output offset after the circuit's own trim", ["chain_offset"], "mV", 2, None, "chain"),
-    ("Trim time", ["trim_cycles"], "cycles", 0, None, "chain"),
-    ("Output common mode less VDD/2", ["output_cm"], "mV", 1, None, "chain"),
-    ("DAC excursion beyond the rails at start-up", ["dac_excursion"], "mV", 0, None, "chain"),
-    ("Input-referred noise, 10 kHz to 25 MHz (estimate)", ["input_noise"], "nA rms", 1, None, "chain"),
-    ("Phase margin, common-mode loop", ["cm_phase_margin"], "deg", 1, None, "chain"),
-    ("Phase margin, first stage", ["pga1_phase_margin"], "deg", 1, None, "chain"),
-    ("Phase margin, second stage", ["pga2_phase_margin"], "deg", 1, None, "chain"),
-    ("Quantizer offset after auto-zero, worst of 10 samples", ["quantizer_offset"], "mV", 2, "largest", "block"),
-    ("Trim DAC worst major-carry error", ["dac_dnl"], "LSB", 3, None, "block"),
-    ("Model's trim code less the transistors' code", ["model_code"], "LSB", 0, None, "model"),
+    ("Gain at the 30 dB setting", ["gain_30db"], "", "dB", 2, None, "chain"),
+    ("Worst 6 dB step error", ["gain_step"], "at most 0.3", "dB", 3, None, "chain"),
+    ("-3 dB bandwidth at 30 dB", ["bandwidth", "bandwidth_typical"], "at least 25 (ss)", "MHz", 1, None, "chain"),
+    ("THD at 0.4 Vppd, 2 MHz, 30 dB", ["thd"], "at most -40", "dBc", 1, None, "chain"),
+    ("Supply power, most drawing setting", ["power"], "at most 6", "mW", 2, None, "chain"),
+    ("Output offset before trim, sigma of 40 samples", ["pretrim_spread"], "", "mV", 1, None, "chain"),
+    ("Samples within 20 mV after trim, share of 40", ["trimmed_offset"], "at least 0.95", "", 2, None, "chain"),
+    ("Offset after trim with a 1.6 kOhm source, sigma", ["offset_source_low"], "", "mV", 1, None, "chain"),
+    ("Offset after trim with a 2.4 kOhm source, sigma", ["offset_source_high"], "", "mV", 1, None, "chain"),
+    ("Output offset after the circuit's own trim", ["chain_offset"], "at most 20", "mV", 2, None, "chain"),
+    ("Trim time", ["trim_cycles"], "at most 40", "cycles", 0, None, "chain"),
+    ("Output common mode less VDD/2", ["output_cm"], "within 50", "mV", 1, None, "chain"),
+    ("DAC excursion beyond the rails at start-up", ["dac_excursion"], "at most 300", "mV", 0, None, "chain"),
+    ("Input-referred noise, 10 kHz to 25 MHz (estimate)", ["input_noise"], "", "nA rms", 1, None, "chain"),
+    ("Phase margin, common-mode loop", ["cm_phase_margin"], "at least 55", "deg", 1, None, "chain"),
+    ("Phase margin, first stage", ["pga1_phase_margin"], "at least 45", "deg", 1, None, "chain"),
+    ("Phase margin, second stage", ["pga2_phase_margin"], "at least 45", "deg", 1, None, "chain"),
+    ("Quantizer offset after auto-zero, worst of 10 samples", ["quantizer_offset"], "at most 1.6", "mV", 2,
+     "largest", "block"),
+    ("Trim DAC worst major-carry error", ["dac_dnl"], "at most 0.5", "LSB", 3, None, "block"),
+    ("Model's trim code less the transistors' code", ["model_code"], "at most 2", "LSB", 0, None, "model"),
 ]
 
 SOURCES = {
@@ -80,13 +81,13 @@ def figure(single, samples, rows, corner, reduce):
 
 
 def table(single, samples):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Parameter", "     - Limit"]
     lines += [f"     - {corner}" for corner in CORNERS] + ["     - Unit", "     - From"]
-    for name, rows, unit, digits, reduce, source in TABLE:
+    for name, rows, limit, unit, digits, reduce, source in TABLE:
         values = [figure(single, samples, rows, corner, reduce) for corner in CORNERS]
         if all(value is None for value in values):
             raise TableError(f"no figure for {name} ({', '.join(rows)})")
-        lines.append(f"   * - {name}")
+        lines += [f"   * - {name}", f"     - {limit}"]
         for value in values:
             lines.append(f"     - {'' if value is None else f'{value:.{digits}f}'}")
         lines += [f"     - {unit}", f"     - {SOURCES[source]}"]
@@ -97,7 +98,7 @@ def main(argv):
     if len(argv) != 3:
         raise TableError("usage: characteristics.py VALUES_CSV RUN_NAME")
     single, samples = read_values(argv[1])
-    print(f".. Generated by doc/characteristics.py from the spec/values.csv of {argv[2]}.\n")
+    print(f"Generated by doc/characteristics.py from the spec values of {argv[2]}.\n")
     print(table(single, samples))
 
 

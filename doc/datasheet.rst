@@ -1,14 +1,20 @@
 VARBIC datasheet
 ================
 
-VARBIC amplifies the differential output current of a 77 GHz FMCW radar mixer
-(2 kOhm Norton impedance) by 0 to 30 dB in 6 dB steps into a 2 x 1 kOhm
-resistive load. Gain is the differential output voltage over the input current
-times 2 kOhm. An on-chip eight-decision search trims the output offset through
-an 8-bit current DAC, and the code can be read out and written back.
+VARBIC is one receive IF channel for a 77 GHz FMCW radar transceiver in
+SKY130. It amplifies the differential output current of the mixer (2 kOhm
+Norton impedance) by 0 to 30 dB in 6 dB steps into a 2 x 1 kOhm resistive
+load, with at least 25 MHz of bandwidth at 30 dB. Gain is the differential
+output voltage over the input current times 2 kOhm. An on-chip search of eight
+decisions trims the output offset through an 8-bit current DAC at the first
+stage's input, and the tester reads the code out and can write it back.
 
-Supply 1.62 to 1.98 V, -40 to 125 C, SKY130. The clock (10 MHz) and the 10 uA
-reference current come from outside.
+The two stages are common-gate current amplifiers with current feedback. The
+first stage is all NMOS (x1, x2, x4) and the second all PMOS in its signal path
+(x1 to x8), each with a gain of 1 + 2 R_F / R_E set by switched ratios of
+identical res_high_po units. A clocked, auto-zeroed quantizer reads the output
+sign for the search. The control logic is synthesised from rtl/control.sv with
+sky130_fd_sc_hd.
 
 Pins
 ----
@@ -18,41 +24,73 @@ Pins
 
    * - Pin
      - Direction
+     - Level
      - Function
    * - inp, inn
      - in
-     - mixer current, near 0.35 V; positive current into inp gives a positive
-       output
+     - near 0.35 V, held by the IP
+     - mixer current; positive current into inp gives a positive output
    * - outp, outn
      - out
-     - differential output, common mode VDD/2, 0.4 Vppd at 2 MHz
+     - common mode VDD/2, 0.4 Vppd at 2 MHz
+     - differential output
    * - iref
      - in
-     - 10 uA into the pin, constant over temperature
+     - 10 uA into the pin, 0.8 to 1.0 V
+     - reference current, constant over temperature
    * - en
      - in
+     - CMOS, VDD
      - high enables; low turns every current off
    * - g[2:0]
      - in
+     - CMOS, VDD
      - gain code: 0 to 5 give 0 to 30 dB, 6 and 7 give 30 dB
    * - clk
      - in
+     - CMOS, VDD
      - 10 MHz trim clock
    * - rst_n
      - in
+     - CMOS, VDD
      - asynchronous reset, active low
    * - trim
      - in
+     - CMOS, VDD
      - a rising edge starts one search
    * - trim_done, code[7:0]
      - out
+     - CMOS, VDD
      - search finished; the code found
    * - code_in[7:0], code_load
      - in
+     - CMOS, VDD
      - code_load high for one clock loads code_in into the DAC
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+     - one supply for the analog blocks and the logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Reference current
+     - 10 uA into iref
+   * - Clock
+     - 10 MHz, only needed for a trim
+   * - Source
+     - the mixer, 2 kOhm Norton impedance and up to 0.5 pF on each pin
+   * - External load
+     - up to 1 pF on each output
 
 Gain setting
 ------------
@@ -89,28 +127,88 @@ Gain setting
      - 24.08
      - 30.10
 
-Offset trim
------------
+.. image:: gain_response.png
+
+Electrical characteristics
+--------------------------
+
+The table comes from one sign-off run, named in its first line, at the five
+corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (1.62 V,
+-40 and 125 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V,
+-40 and 125 C, low). An empty cell is a corner at which the row is not stated.
+The last column says where each figure comes from. Every figure of the chain
+simulates the first stage extracted from its layout and the other five blocks
+from their schematics with junction areas and estimated wire loads. The
+offset rows use 40 fixed-seed mismatch samples at each slow corner, with the
+code found at 25 C and held at the corner. The noise is .noise about the idle
+operating point, so for a clocked circuit it is an estimate.
+
+.. include:: characteristics.rst
+
+The drawn first stage alone (signoff/pga1.toml) is clean in DRC, matches its
+schematic in LVS, and its own gain steps on the extracted netlist are within
+the same 0.3 dB.
+
+.. image:: step_error.png
+
+Offset and trim
+---------------
+
+Before trim the output offset at 30 dB has a sigma of about 76 mV at the slow
+corners (200 mismatch samples each, runs/offset200_ss_cold.txt and
+runs/offset200_ss_hot.txt). The search brings every one of those samples within
+20 mV at the corner with the code found at 25 C: the worst is -13.7 mV at
+ss_cold and -17.2 mV at ss_hot, with sigmas of 5.1 and 5.3 mV. The 40-sample
+rows of the table are the specification's.
+
+.. image:: offset_trim.png
+
+The real-number model extends this where transistor runs would take too long
+(``make model-records``). With its parameters from the block runs at ss_cold
+and ss_hot, the spread of the 200-sample runs, and the estimated output noise
+of 3.8 and 4.6 mV rms added to every decision, 998 and 993 of 1,000 draws end
+within 20 mV (runs/model_offset1000.txt). The noise is larger than one code
+(3.2 mV), so the last decision or two of a search can go either way, which
+shows as about 1 mV more sigma after trim than without noise. Over the whole
+input range the model's trim reaches all 256 codes, monotonic, at 48.9 to
+49.7 nA of input current a code, from -6.2 to +6.3 uA (runs/model_trim_range.txt).
 
 The search starts on the first clock edge after a rising edge of trim has passed
-a two-flop synchroniser. It holds the stages at 30 dB whatever g is, so one DAC
+a two-flop synchroniser. It holds the stages at 30 dB whatever g is, so one
 code is 3.2 mV at the output, and takes eight decisions from mid-code, four
-clock cycles each (settle, auto-zero, amplify, strobe). trim_done rises 37 to 38
+clock cycles each (settle, auto-zero, amplify, strobe). trim_done rises 37
 clock periods after trim, and the decode of g returns.
+
+.. image:: trim_transient.png
 
 A code is valid only for the source impedance it was found with. Shorted inputs
 put the first stage's Vgs mismatch across a few ohms and drive the search to a
-rail; open inputs leave out the offset that the 2 kOhm source converts. The
-tester therefore trims with the mixer connected and quiet:
+rail, and open inputs leave out the offset that the 2 kOhm source converts.
+With the 25 C code held, a 1.6 kOhm source in place of 2 kOhm gives a trimmed
+offset sigma of about 15 mV (worst 42 mV of 200 samples), and a 2.4 kOhm
+source about 10 to 12 mV (worst 35 mV), against 5 mV with the source the code
+was found with (200 samples at each slow corner, runs/offset200_ss_cold.csv
+and runs/offset200_ss_hot.csv). The tester therefore trims with the application's mixer
+connected and quiet:
 
-1. Connect the mixer with no RF input (zero Norton current, 2 kOhm across the
-   inputs). Hold the die at 25 C.
-2. Assert en, release rst_n and run clk at 10 MHz. Wait 5 us for the DAC and the
-   loops to settle.
+1. Connect the mixer with no RF input (zero Norton current, its 2 kOhm across
+   the inputs). Hold the die at 25 C.
+2. Assert en, release rst_n and run clk at 10 MHz. Wait 5 us for the DAC and
+   the loops to settle.
 3. Raise trim and wait for trim_done (at most 40 clock cycles).
 4. Read code[7:0] and store it.
 5. Check the offset hot and cold with the code held, writing it back through
-   code_in and code_load after any reset.
+   code_in and code_load after any reset or power cycle.
+
+Noise
+-----
+
+At 30 dB and tt the input-referred noise current is about 14.7 pA/rtHz at
+1 MHz, against 2.9 pA/rtHz of the 2 kOhm source itself, and 60 nA rms from
+10 kHz to 25 MHz with the source's own noise left out (noise bench,
+benches/noise.sp). That is 3.7 mV rms at the output at tt and 4.6 mV at
+ss_hot. ngspice has no periodic noise analysis, so these are estimates from
+.noise about the operating point with the quantizer idle.
 
 Start-up
 --------
@@ -121,7 +219,8 @@ pins up through R_F before the input sinks have their current. The mixer's
 outputs must stand this excursion. The chain bench (en at 0.2 us, trim at
 3 us, the whole chain with the logic in d_cosim) prints the highest voltage of
 either input pin and either output between en and the trim; in the CI run of
-this release, on the extracted first stage:
+commit 96fee16, on the extracted first stage (the circuits have not changed
+since):
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +257,47 @@ code moves the output by 2.7 to 3.7 mV, and the output common mode is within
 excursion is stated, not reduced: holding the inputs down would take a change
 in the first stage's start-up order and a new layout.
 
-Performance
------------
+Control logic
+-------------
 
-The figures are those of the README's results table, from the run named there.
+rtl/control.sv is synthesised, placed and routed with the stock OpenROAD flow
+on sky130_fd_sc_hd (flow/run.sh) and timed with its extracted parasitics at
+ss_100C_1v60 and ff_n40C_1v95, each corner alone, with a 5 % derate. The
+tester's pins are constrained to 30 ns after the clock and the analog side to
+half the period. The figures are those of the flow bench in the run named
+above the electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack
+     - 17.92 ns
+   * - Worst hold slack
+     - 0.129 ns
+   * - Routing and antenna violations
+     - 0
+   * - Cell area after synthesis
+     - 1768 um2 (178 cells, 37 flip-flops), die 73 x 73 um
+
+The logic's own testbench (benches/logic_tb.sv) runs the logic around the
+chain's real-number model with the typical parameters. It trims eleven inputs
+from every gain code, checks every cycle of each search, the code readout,
+code_in and code_load, a trim held high through reset, a second trim and en
+toggled, and counts the logic's output bits that are ever unknown after reset.
+
+Model
+-----
+
+model/varbic_model.sv is a real-number SystemVerilog model of the chain from
+the DAC to the quantizer: the first stage's current gain and pole at each
+setting, the second stage's transresistance and pole, the input-referred
+offset of each stage with the DAC at mid-scale, the DAC's current at code 0
+and the current of each bit, the quantizer's threshold after auto-zero, and the
+output swing. model/varbic_chip.sv puts it together with rtl/control.sv, so the
+model trims itself as the chip does. The model bench (benches/model.py) takes
+every parameter from block runs at the corner, trims in the model, and runs
+the eight-step DC search on the transistors for the same inputs (1.5 uA and
+-4 uA); the model's code and the transistors' agree to the code at every
+corner in the run named above.

@@ -298,9 +298,11 @@ A swapped DAC bit is invisible to the model's code
    With the gate lines of bits 5 and 6 swapped, the model bench still gave a
    code error of 0 LSB at tt (codes 97 and 223 in both). The model takes its bit
    currents from the DAC's own block run, so it searches the same wrong DAC as
-   the transistors do. The bench now states the DAC's worst major-carry step
-   against its own LSB, and the project row dac_dnl (at most 0.5 LSB) reads
-   64 LSB with that slip; it is the planted fault dac_bits_swapped.
+   the transistors do. The DAC's block run now also stands alone as a short
+   bench (``benches/model.py --dac``, 15 s a corner) that states the worst
+   major-carry step against the DAC's own LSB. Its project row dac_dnl (at most
+   0.5 LSB) reads 64 LSB with that slip, which is the planted fault
+   dac_bits_swapped.
 
 Parameter reader dropped every name in Icarus
    A ``case`` on a string inside the model's automatic parameter task compiled

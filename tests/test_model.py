@@ -88,6 +88,15 @@ class SmallMeasures(unittest.TestCase):
         self.assertAlmostEqual(model.slope(-4e-6, 4e-6, 1e-6), -4)
         self.assertAlmostEqual(model.slope(4e-6, -4e-6, 1e-6), 4)
 
+    def test_linear(self):
+        self.assertTrue(model.linear(3.2, -20))
+        self.assertTrue(model.linear(1.6, 99))
+        self.assertFalse(model.linear(1.5, 0))  # half a code's step
+        self.assertFalse(model.linear(6.4, 0))  # two codes' step
+        self.assertFalse(model.linear(0.0, 0))  # railed: no step
+        self.assertFalse(model.linear(3.2, 101))
+        self.assertFalse(model.linear(3.2, -101))
+
     def test_code_error_both_orders(self):
         self.assertEqual(model.code_error([97, 207], [97, 210]), 3)
         self.assertEqual(model.code_error([100, 207], [97, 207]), 3)

@@ -38,24 +38,35 @@ inn --+    NMOS common gate               PMOS common gate|--> outn
 | chain | circuits/chain.spice | the analog top, and an open form for the loop benches |
 | control | rtl/control.sv | search, gain decode, quantizer phases, code readout and load |
 | pga1 layout | layout/pga1.py | klayout.db script of the drawn core, pga1 with its switches and feedback resistors |
+| model | model/varbic_model.sv | real-number model of the chain from the DAC to the quantizer |
+| chip model | model/varbic_chip.sv | the model with rtl/control.sv, as the IP's pins see it |
+| flow | flow/run.sh | the stock OpenROAD flow of the control logic on sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 |
 
 The first stage is drawn (doc/pga1_layout.png, drawn by `make layout-png`), and
 every bench of the chain simulates the pga1 netlist extracted from the current
 layout. The other blocks are simulated from their schematics with junction
 areas and estimated wire loads between blocks.
 
+The model takes every parameter from block runs at the corner (benches/model.py:
+each stage's gain, pole and offset, the DAC's bit currents, the quantizer's
+threshold and the output swing), trims itself with the same RTL in Icarus, and
+is compared with an eight-step DC search on the transistors for the same input.
+The logic's own testbench (benches/logic_tb.sv) runs the control logic around
+the model. doc/datasheet.rst states the IP for its user.
+
 ## Results
 
-The table is signoff's spec table (build/signoff/varbic/spec/table.md) from the
-CI run of commit 96fee16: `.ci/run` on a fresh clone with an empty HOME on
-2026-12-20, 17 minutes on 8 cores. Worst is the worst over the row's corners
-(or over the samples, for the mismatch rows); Least and Greatest span them.
-Every bench simulates the pga1 netlist extracted from the current layout; the
-other five blocks are simulated from their schematics, so signoff labels each
-figure "on the schematic". The rows not measured are those of the model, its
-logic bench and the flow, which are not built yet (signoff/pending). The same
-run signed off signoff/pga1.toml: DRC clean, LVS matched, and pga1's own gain
-steps on the extracted netlist.
+The table is signoff's spec table (build/signoff/varbic/spec/table.md) from
+`make signoff` of commit cc921d1 on a clean clone on 2026-12-20, 28 minutes on
+8 cores, which ended SIGNOFF PASS for both configurations. Worst is the worst
+over the row's corners (or over the samples, for the mismatch rows); Least and
+Greatest span them. Every bench of the chain simulates the pga1 netlist
+extracted from the current layout and the other five blocks from their
+schematics, so signoff labels those figures "on the schematic". The model's row
+compares the model's code with the transistors' search; the logic and flow rows
+come from Icarus and the OpenROAD flow. The same run signed off
+signoff/pga1.toml: DRC clean, LVS matched, and pga1's own gain steps on the
+extracted netlist. doc/datasheet.rst gives the same figures at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,13 +86,17 @@ steps on the extracted netlist.
 | Phase margin of the output common-mode loop, worst gain setting | at least 55 | 67.642 | deg | ff_cold | 67.642 | 77.379 | met on the schematic |
 | Phase margin of the first stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 54.153 | deg | ff_hot | 54.153 | 83.791 | met on the schematic |
 | Phase margin of the second stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 63.219 | deg | ss_hot | 63.219 | 66.739 | met on the schematic |
-| Real-number model's trim code against the transistor-level code | at most 2 |  | LSB |  |  |  | not measured |
-| Failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Real-number model's trim code against the transistor-level code | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate, routed | at least 0 | 17.917 | ns | tt | 17.917 | 17.917 | met |
+| Worst hold slack at the slow and fast corners, 5% derate, routed | at least 0 | 0.1292 | ns | tt | 0.1292 | 0.1292 | met |
+| Routing and antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Input-referred offset of the clocked quantizer after auto-zero, each mismatch sample; half a code of the offset budget | at most 1.6 | 0.59375 | mV | ss_cold sample 2 | 0.03125 | 0.59375 | met on the schematic |
+| Worst step of the trim DAC at a major carry, less one LSB of its own range, from the model bench's DAC run | at most 0.5 | 0.00056637 | LSB | ss_hot | 0.00014342 | 0.00056637 | met on the schematic |
+| Standard deviation of the output offset at 30 dB with the 25 C code held and a 1.6 kOhm source in place of 2 kOhm, reported only | no limit | 13.557 | mV | ss_cold, sigma of 40 samples | 12.856 | 13.557 | measured on the schematic (stretch) |
+| Standard deviation of the output offset at 30 dB with the 25 C code held and a 2.4 kOhm source in place of 2 kOhm, reported only | no limit | 8.5594 | mV | ss_cold, sigma of 40 samples | 8.5594 | 10.495 | measured on the schematic (stretch) |
+| Input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out; an estimate from .noise with the quantizer idle, reported only | no limit | 60.32 | nA | tt | 56.128 | 64.686 | measured on the schematic (stretch) |
 | Every sample of the trimmed-offset run is a working amplifier at 25 C and at the corner: a code step of 0.5 to 2 times 3.16 mV and the output common mode within 100 mV of VDD/2 | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
 | After trim the written-back neighbouring code moves Vod by 0.5 to 2 times 3.16 mV and the output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Furthest that a node of the DAC goes below vss or above vdd between en and the trim | at most 300 | 233.71 | mV | ss_cold | 74.224 | 233.71 | met on the schematic |
@@ -91,19 +106,30 @@ steps on the extracted netlist.
 
 `make sim` runs the whole chain at typical: en rises, the logic trims in
 d_cosim with 1.5 uA on the input, and it prints the code, the cycles the trim
-took and the offset after trim. `make test` is the CI: it builds the logic, runs
-the project's own tests (figure scripts, the bench libraries against known
-answers, the logic testbench and a d_cosim smoke deck), then `signoff run` on
-every configuration in signoff/.
+took and the offset after trim. `make test` is the CI: it builds the logic and
+the layout, runs the project's own tests (figure and record scripts, the bench
+libraries against known answers, the logic bench around the model, a d_cosim
+smoke deck), then `signoff run` on every configuration in signoff/.
 
 `make layout` writes build/gds/pga1.gds, which is never committed;
 signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
-its own bench.
+its own bench. `make flow` runs the control logic's flow into build/flow and
+prints its slacks and violations.
 
-`make headroom`, `make offset200`, `make crossed` and `make crossed-offset` are
-the recorded runs of the design review; their results are in runs/, failures
-too. The crossed corners (benches/crossed_corners.toml) run on a copy of the
-project, so the locked corners stay as they are.
+These are the recorded runs, too long for CI; their results are in runs/,
+failures too:
+
+| Target | Record |
+|---|---|
+| `make headroom` | Vds - Vdsat of every signal device at ss_cold |
+| `make offset200` | the offset bench with 200 samples at ss_cold and ss_hot, and its per-sample figures (`make offset200-csv`) |
+| `make crossed`, `make crossed-offset` | the benches at crossed corners, on a copy of the project with benches/crossed_corners.toml |
+| `make model-records` | the model's trim over the whole input range, and its trimmed offset over 1,000 draws from the 200-sample runs' spread |
+
+`make model-typical` writes model/typical.txt, the parameters of the model
+bench at tt that the logic bench uses. `make plots` draws the datasheet's
+curves into doc/ from runs of the response, chain and gain benches and the
+200-sample offset runs; it installs matplotlib from PyPI into build/venv first.
 
 ## Tools
 
@@ -111,12 +137,15 @@ project, so the locked corners stay as they are.
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list, signoff/pending, which CI prints. Besides
 signoff the project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog,
-Python 3 with KLayout's module (klayout.db, from PyPI where it is missing) and
-the sky130A PDK under `PDK_ROOT`; `make` stops with a message when one of them
-is missing. signoff runs KLayout, Magic and Netgen for the layout's checks.
+Python 3 with KLayout's module (klayout.db, from PyPI where it is missing), the
+sky130A PDK under `PDK_ROOT` and the OpenROAD flow scripts under `FLOW_HOME`
+(Yosys, OpenROAD and OpenSTA); `make` stops with a message when one of them is
+missing. signoff runs KLayout, Magic and Netgen for the layout's checks.
+`make plots` needs matplotlib, which it installs from PyPI.
 
 ## Documents
 
-- doc/datasheet.rst: ports, operation and the trim procedure.
+- doc/datasheet.rst: pins, operating conditions, the electrical characteristics
+  at each corner, the trim procedure, noise, start-up, the logic and the model.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_notes.rst: each design failure met, with cause and fix.
