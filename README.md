@@ -57,16 +57,17 @@ the model. doc/datasheet.rst states the IP for its user.
 ## Results
 
 The table is signoff's spec table (build/signoff/varbic/spec/table.md) from
-`make signoff` of commit cc921d1 on a clean clone on 2026-12-20, 28 minutes on
-8 cores, which ended SIGNOFF PASS for both configurations. Worst is the worst
-over the row's corners (or over the samples, for the mismatch rows); Least and
-Greatest span them. Every bench of the chain simulates the pga1 netlist
-extracted from the current layout and the other five blocks from their
-schematics, so signoff labels those figures "on the schematic". The model's row
-compares the model's code with the transistors' search; the logic and flow rows
-come from Icarus and the OpenROAD flow. The same run signed off
-signoff/pga1.toml: DRC clean, LVS matched, and pga1's own gain steps on the
-extracted netlist. doc/datasheet.rst gives the same figures at each corner.
+`make signoff` of commit 4094919 on a clean clone on 2026-12-20, 23 minutes on
+8 cores, which ended SIGNOFF PASS for both configurations with every planted
+fault caught. Worst is the worst over the row's corners (or over the samples,
+for the mismatch rows); Least and Greatest span them. Every bench of the chain
+simulates the pga1 netlist extracted from the current layout and the other five
+blocks from their schematics, so signoff labels those figures "on the
+schematic". The model's row compares the model's code with the transistors'
+search; the logic and flow rows come from Icarus and the OpenROAD flow. The same
+run signed off signoff/pga1.toml: DRC clean, LVS matched, and pga1's own gain
+steps on the extracted netlist. doc/datasheet.rst gives the same figures at each
+corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +94,7 @@ extracted netlist. doc/datasheet.rst gives the same figures at each corner.
 | Worst hold slack at the slow and fast corners, 5% derate, routed | at least 0 | 0.1292 | ns | tt | 0.1292 | 0.1292 | met |
 | Routing and antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Input-referred offset of the clocked quantizer after auto-zero, each mismatch sample; half a code of the offset budget | at most 1.6 | 0.59375 | mV | ss_cold sample 2 | 0.03125 | 0.59375 | met on the schematic |
-| Worst step of the trim DAC at a major carry, less one LSB of its own range, from the model bench's DAC run | at most 0.5 | 0.00056637 | LSB | ss_hot | 0.00014342 | 0.00056637 | met on the schematic |
+| Worst step of the trim DAC at a major carry, less one LSB of its own range, from the DAC alone into the first stage's input levels | at most 0.5 | 0.00056637 | LSB | ss_hot | 0.00014342 | 0.00056637 | met on the schematic |
 | Standard deviation of the output offset at 30 dB with the 25 C code held and a 1.6 kOhm source in place of 2 kOhm, reported only | no limit | 13.557 | mV | ss_cold, sigma of 40 samples | 12.856 | 13.557 | measured on the schematic (stretch) |
 | Standard deviation of the output offset at 30 dB with the 25 C code held and a 2.4 kOhm source in place of 2 kOhm, reported only | no limit | 8.5594 | mV | ss_cold, sigma of 40 samples | 8.5594 | 10.495 | measured on the schematic (stretch) |
 | Input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out; an estimate from .noise with the quantizer idle, reported only | no limit | 60.32 | nA | tt | 56.128 | 64.686 | measured on the schematic (stretch) |
@@ -127,9 +128,11 @@ failures too:
 | `make model-records` | the model's trim over the whole input range, and its trimmed offset over 1,000 draws from the 200-sample runs' spread |
 
 `make model-typical` writes model/typical.txt, the parameters of the model
-bench at tt that the logic bench uses. `make plots` draws the datasheet's
-curves into doc/ from runs of the response, chain and gain benches and the
-200-sample offset runs; it installs matplotlib from PyPI into build/venv first.
+bench at tt that the logic bench uses. `make characteristics` writes
+doc/characteristics.rst, the datasheet's table at each corner, from the spec
+values of a signoff run. `make plots` draws the datasheet's curves into doc/
+from runs of the response, chain and gain benches and the 200-sample offset
+runs; it installs matplotlib from PyPI into build/venv first.
 
 ## Tools
 
