@@ -24,10 +24,6 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 
 # MEASUREMENTS
-def differential(positive, negative):
-    return (positive - negative) / 2
-
-
 def slope(value_plus, value_minus, step):
     return (value_plus - value_minus) / (2 * step)
 
@@ -381,7 +377,7 @@ def characterise(runner, header, netlist, vdd):
 
     # FIRST STAGE
     stage1 = runner.spice("stage1", stage1_deck(header, netlist, vdd, vx))
-    for index, name in enumerate(STAGE1_SETTINGS):
+    for name in STAGE1_SETTINGS:
         plus = need(stage1, f"sink_{name}_plus")
         minus = need(stage1, f"sink_{name}_minus")
         parameters[f"a1_{name}"] = slope(plus, minus, TEST_CURRENT)
