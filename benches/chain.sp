@@ -41,6 +41,6 @@ end
 echo "dac_node_min_v = $&dac_node_min_v"
 echo "dac_node_max_v = $&dac_node_max_v"
 echo "dac_excursion_mv = $&dac_excursion_mv"
-wrdata trim_transient.txt v(trim) v(trim_done) v(next) v(outp)-v(outn) v(inp) v(inn)
+wrdata trim_transient.txt v(trim) v(trim_done) v(code) v(outp)-v(outn) v(inp) v(inn)
 .endc
 .end

@@ -328,7 +328,9 @@ Logic bench with a relative run folder
    runner makes the folder absolute, and its stand-in tools now check the path.
 
 The trim transient's code vector
-   The chain bench's trim library overwrites the saved node ``code`` with the
+   The chain bench's trim library overwrote the saved node ``code`` with the
    scalar code found, so a waveform file written after it held one value. The
-   trim curve reads the neighbouring code presented on code_in (``next``) and
-   takes one less, which fails with a message for the top code.
+   first fix read the neighbouring code on code_in and took one less, which
+   could not tell the top codes apart. The library now keeps its result in
+   ``found``, and the trim curve reads ``code`` itself; the chain bench's
+   figures at tt are unchanged (code 97, 37 cycles, 1.08 mV).

@@ -3,14 +3,18 @@ import csv
 import math
 import os
 import re
+import statistics
 import sys
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import figures  # noqa: E402
+import samples  # noqa: E402
+
 SETTINGS = range(6)
 STEP_DB = 6.0
 STEP_LIMIT_DB = 0.3
 OFFSET_LIMIT_MV = 20.0
-TRIM_COLUMNS = ["trim", "trim_done", "next", "vod", "inp", "inn"]
+TRIM_COLUMNS = ["trim", "trim_done", "code", "vod", "inp", "inn"]
 DOC = os.path.dirname(os.path.abspath(__file__))
 
 
@@ -56,20 +60,12 @@ def to_float(text, where):
 def read_values(path, names):
     try:
         with open(path) as handle:
-            text = handle.read()
+            values = figures.read_values(handle.read())
+        return {name: figures.need(values, name) for name in names}
     except OSError as error:
         raise PlotError(f"{path}: {error.strerror}") from None
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    for name in names:
-        if name not in values:
-            raise PlotError(f"{path}: {name} was not printed")
-        if not math.isfinite(values[name]):
-            raise PlotError(f"{path}: {name} is {values[name]}")
-    return {name: values[name] for name in names}
+    except figures.FigureError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def read_csv_rows(path, row):
@@ -137,17 +133,17 @@ def read_offsets(folder):
     if len(rows) != 1 or not match:
         raise PlotError(f"{folder}: expected one trimmed_offset row of one corner's samples")
     corner, count = match.group(1), int(match.group(2))
-    before, after = [], []
-    labels = set()
-    for sample in range(1, count + 1):
-        run = os.path.join(folder, "spec", "offset", f"{corner}_sample_{sample}")
-        values = read_values(os.path.join(run, "run.log"), ["pretrim_mv", "offset_mv"])
-        before.append(values["pretrim_mv"])
-        after.append(values["offset_mv"])
-        labels.add(netlist_label(run))
+    try:
+        rows = samples.collect(folder, "offset", corner, ["pretrim_mv", "offset_mv"])
+    except (figures.FigureError, OSError) as error:
+        raise PlotError(f"{folder}: {error}") from None
+    if [row[0] for row in rows] != list(range(1, count + 1)):
+        raise PlotError(f"{folder}: the samples are not 1 to {count}")
+    labels = {netlist_label(os.path.join(folder, "spec", "offset", f"{corner}_sample_{number}"))
+              for number, _, _ in rows}
     if len(labels) != 1:
         raise PlotError(f"{folder}: samples on different netlists: {sorted(labels)}")
-    return corner, before, after, labels.pop()
+    return corner, [row[1] for row in rows], [row[2] for row in rows], labels.pop()
 
 
 def read_trim(folder, corner):
@@ -172,17 +168,8 @@ def read_trim(folder, corner):
             data[name].append(numbers[2 * k + 1])
     if len(data["time"]) < 2:
         raise PlotError(f"{path}: fewer than two rows")
-    data["code"] = [readout_code(value, path) for value in data.pop("next")]
+    data["code"] = [round(value) for value in data["code"]]
     return data, netlist_label(run)
-
-
-def readout_code(following, path):
-    # The bench's node code is shadowed by its found code in the saved vectors, so the code is
-    # taken from the neighbour presented on code_in, one up or 254 for the top code.
-    nearest = round(following)
-    if nearest >= 254:
-        raise PlotError(f"{path}: code_in reads {following:.3g}, the readout code is 253 or 255")
-    return nearest - 1
 
 
 # FIGURES
@@ -238,7 +225,7 @@ def draw_step_errors(errors, label, path):
 def draw_offsets(runs, label, path):
     plt, fig, (before_axis, after_axis) = figure(rows=2)
     for corner, before, after in runs:
-        sigma = statistics_sigma(before)
+        sigma = statistics.stdev(before)
         before_axis.hist(before, bins=30, histtype="step", label=f"{corner}, sigma {sigma:.1f} mV")
         after_axis.hist(after, bins=30, histtype="step", label=f"{corner}, worst {max(map(abs, after)):.1f} mV")
     for limit in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
@@ -252,11 +239,6 @@ def draw_offsets(runs, label, path):
         axis.legend(loc="upper right", fontsize=7)
     after_axis.set_xlabel("Vod (mV)")
     save(plt, fig, path)
-
-
-def statistics_sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def draw_trim(data, label, corner, path):

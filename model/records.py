@@ -4,6 +4,10 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from statistics import mean, stdev
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "model/trim_tb.sv"]
@@ -36,29 +40,20 @@ def read_columns(path, names):
     return columns
 
 
-def mean(values):
-    return sum(values) / len(values)
-
-
-def sigma(values):
-    centre = mean(values)
-    return math.sqrt(sum((value - centre) ** 2 for value in values) / (len(values) - 1))
-
-
 def spread(path):
     """Spread of the 25 C code, of the drift to the corner and of the DAC's step, from one 200-sample run."""
     columns = read_columns(path, ["code", "offset_mv", "step_25c_mv"])
     step = mean(columns["step_25c_mv"])
     # the trimmed offset holds the residual of one code, uniform, besides the drift
     residual = step / math.sqrt(12)
-    offset = sigma(columns["offset_mv"])
+    offset = stdev(columns["offset_mv"])
     if offset <= residual:
         raise RecordError(f"{path}: the trimmed offset's spread is below one code's residual")
     return {
         "samples": len(columns["code"]),
-        "code_sigma": sigma(columns["code"]),
+        "code_sigma": stdev(columns["code"]),
         "drift_sigma_mv": math.sqrt(offset ** 2 - residual ** 2),
-        "scale_sigma": sigma(columns["step_25c_mv"]) / step,
+        "scale_sigma": stdev(columns["step_25c_mv"]) / step,
     }
 
 
@@ -110,7 +105,7 @@ def yield_summary(offsets_mv, codes, limit_mv=LIMIT_MV):
         "within": within,
         "share": within / len(codes),
         "railed": railed,
-        "sigma_mv": sigma(offsets_mv),
+        "sigma_mv": stdev(offsets_mv),
         "worst_mv": worst,
     }
 
@@ -132,17 +127,13 @@ def simulate(image, arguments):
 
 def output_noise_mv(out, corner):
     path = os.path.join(out, "spec", "noise", corner, "run.log")
-    if not os.path.exists(path):
+    try:
+        with open(path) as handle:
+            return 1e-3 * figures.need(figures.read_values(handle.read()), "out_rms_uv")
+    except OSError:
         raise RecordError(f"{path} is missing: run the noise bench at {corner} first")
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 3 and fields[0] == "out_rms_uv" and fields[1] == "=":
-                try:
-                    return 1e-3 * float(fields[2])
-                except ValueError:
-                    break
-    raise RecordError(f"{path}: no out_rms_uv")
+    except figures.FigureError as error:
+        raise RecordError(f"{path}: {error}")
 
 
 def parameters(out, corner):

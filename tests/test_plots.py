@@ -127,10 +127,11 @@ class Trim(CaseCopy):
         self.assertEqual(data["inn"], [0.31, 1.21, 1.19, 1.2])
         self.assertEqual(label, LABEL)
 
-    def test_top_code_is_ambiguous(self):
-        self.assertEqual(plots.readout_code(253.0004, "x"), 252)
-        with self.assertRaises(plots.PlotError):
-            plots.readout_code(254.0, "x")
+    def test_codes_rounded(self):
+        path = self.path("chain", "spec", "chain", "tt", "trim_transient.txt")
+        self.rewrite(path, "9.7000000000e+01", "9.6999600000e+01")
+        data, _ = plots.read_trim(self.path("chain"), "tt")
+        self.assertEqual(data["code"], [0, 128, 97, 98])
 
     def test_short_row_fails(self):
         path = self.path("chain", "spec", "chain", "tt", "trim_transient.txt")

@@ -2,10 +2,11 @@
 * EIGHT-STEP DC SEARCH
 * Eight operating points at the temperature in the variable search_temp, one
 * for each trial code on vcode. A higher code makes the output more positive,
-* so a trial bit stays while the output is still negative. Leaves the result in the variable code and on vcode, and the
-* last trial's code, Vod and output common mode in last_trial, last_vod_mv and
-* last_ocm_mv. Needs a plot to exist already. Variables are written {$name}
-* because ngspice reads a blank and a dollar as a comment in an included file.
+* so a trial bit stays while the output is still negative. Leaves the result
+* in the variable code and on vcode, and the last trial's code, Vod and output
+* common mode in last_trial, last_vod_mv and last_ocm_mv. Needs a plot to
+* exist already. Variables are written {$name} because ngspice reads a blank
+* and a dollar as a comment in an included file.
 * An analysis that finds no operating point leaves no vectors: its comparison
 * is false, as a missing decision, and failed_ops counts it for held.inc.
 set code = 0

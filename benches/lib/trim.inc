@@ -56,9 +56,9 @@ meas tran t_done when v(trim_done)=$&half rise=1
 let trim_cycles = ceil((t_done - t_trim) * 10e6)
 meas tran code_read find v(code) at=7.3u
 meas tran code_next find v(code) at=7.6u
-let code = floor(code_read + 0.5)
+let found = floor(code_read + 0.5)
 echo "trim_cycles = $&trim_cycles"
-echo "code = $&code"
+echo "code = $&found"
 
 * OFFSET AFTER TRIM
 let vod = v(outp)-v(outn)
@@ -76,7 +76,7 @@ echo "ocm_error_mv = $&ocm_error_mv"
 * the written-back neighbour must move Vod by 3.16 mV a code in the direction
 * of the code, and the output common mode must sit within 100 mV of VDD/2
 meas tran vod_next avg vod from=7.55u to=7.7u
-let direction = floor(code_next + 0.5) - code
+let direction = floor(code_next + 0.5) - found
 let step_mv = 1000*direction*(vod_next - vod_avg)
 let linear = (step_mv >= 1.58) & (step_mv <= 6.32) & (abs(ocm_error_mv) <= 100) & (abs(direction) = 1)
 echo "step_mv = $&step_mv"

@@ -127,8 +127,8 @@ failures too:
 | `make crossed`, `make crossed-offset` | the benches at crossed corners, on a copy of the project with benches/crossed_corners.toml |
 | `make model-records` | the model's trim over the whole input range, and its trimmed offset over 1,000 draws from the 200-sample runs' spread |
 
-`make model-typical` writes model/typical.txt, the parameters of the model
-bench at tt that the logic bench uses. `make characteristics` writes
+`make model-records` also writes model/typical.txt (`make model-typical`), the
+parameters of its tt run of the model bench, which the logic bench uses. `make characteristics` writes
 doc/characteristics.rst, the datasheet's table at each corner, from the spec
 values of a signoff run. `make plots` draws the datasheet's curves into doc/
 from runs of the response, chain and gain benches and the 200-sample offset
