@@ -9,7 +9,8 @@ iiref vdd iref 10u
 ven en 0 dc {vdd} pwl(0 0 200n 0 201n {vdd})
 
 * BIAS
-xbias vdd 0 iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant bias
+xbias vdd 0 iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant
++ open_pga1 open_pga2 open_cmfb open_dac open_quant bias
 * the other lines each land on a diode
 xsink_pga1 ib_pga1 ib_pga1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink_pga2 ib_pga2 ib_pga2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -155,17 +155,61 @@ def read_wave(path):
     return times, samples
 
 
+# PAIR
+# each channel at the two trim ends, gain and phase codes at 0 and 0 or 63 and 31
+CHANNELS = ("i", "q")
+TRIM_ENDS = (0, 63)
+
+
+def pair_gain_steps(values, settings=6, nominal_db=6.0):
+    figures = {}
+    errors = []
+    for channel in CHANNELS:
+        for code in TRIM_ENDS:
+            prefix = f"gain_{channel}_code{code}_g"
+            gains = {f"gain_g{g}": need(values, f"{prefix}{g}") for g in range(settings)}
+            one = gain_steps(gains, settings, nominal_db)
+            figures[f"step_error_{channel}_code{code}_db"] = one["step_error_db"]
+            figures[f"gain30_{channel}_code{code}_db"] = one["gain30_db"]
+            errors.append(one["step_error_db"])
+    figures["step_error_db"] = max(errors)
+    return figures
+
+
+def pair_thd(folder, fundamental):
+    figures = {}
+    levels = []
+    for channel in CHANNELS:
+        for code in TRIM_ENDS:
+            path = os.path.join(folder, f"wave_{channel}_code{code}.txt")
+            if not os.path.isfile(path):
+                raise FigureError(f"{path}: no record")
+            one = thd(*read_wave(path), fundamental)
+            figures[f"thd_{channel}_code{code}_dbc"] = one["thd_dbc"]
+            figures[f"fundamental_{channel}_code{code}_vpk"] = one["fundamental_vpk"]
+            levels.append(one["thd_dbc"])
+    figures["thd_dbc"] = max(levels)
+    return figures
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("gain", "loop", "thd"):
-        print("usage: figures.py gain|loop|thd [folder]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("gain", "loop", "thd", "pair_gain", "pair_thd"):
+        print("usage: figures.py gain|loop|thd|pair_gain|pair_thd [folder]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         if argv[1] == "gain":
             with open(os.path.join(folder, "run.log")) as handle:
                 figures = gain_steps(read_values(handle.read()))
+        elif argv[1] == "pair_gain":
+            with open(os.path.join(folder, "run.log")) as handle:
+                figures = pair_gain_steps(read_values(handle.read()))
         elif argv[1] == "loop":
             figures = loop_margins(glob.glob(os.path.join(folder, "loop_*.txt")))
+        elif argv[1] == "pair_thd":
+            with open(os.path.join(folder, "run.log")) as handle:
+                fundamental = need(read_values(handle.read()), "tone_hz")
+            figures = pair_thd(folder, fundamental)
         else:
             with open(os.path.join(folder, "run.log")) as handle:
                 fundamental = need(read_values(handle.read()), "tone_hz")

@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need, read_values  # noqa: E402
+from runs import Runner as SpiceRunner  # noqa: E402
 
 STAGE1_SETTINGS = {"x1": (0, 0), "x2": (1, 0), "x4": (0, 1)}  # sel1_x2, sel1_x4
 STAGE2_SETTINGS = {"x1": (0, 0, 0), "x2": (1, 0, 0), "x4": (0, 1, 0), "x8": (0, 0, 1)}
@@ -14,13 +15,6 @@ SWING_CURRENT = 30e-6  # drives the output well past its swing
 NOMINAL_SINK = 150e-6  # first stage output current, each side
 INPUTS_UA = (1.5, -4.0)  # chain bench's input, and one that exercises the upper bits
 NOMINAL_STEP_MV = 3.16  # one 50 nA code at 30 dB
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
 
 
 # MEASUREMENTS
@@ -102,7 +96,8 @@ def preamble(title, header, netlist):
 vdd vdd 0 {{vdd}}
 iiref vdd iref 10u
 ven en 0 {{vdd}}
-xbias vdd 0 iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant bias
+xbias vdd 0 iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant
++ open_pga1 open_pga2 open_cmfb open_dac open_quant bias
 """
 
 
@@ -313,30 +308,7 @@ echo "step_mv = $&step_mv"
 
 
 # RUNS
-class Runner:
-    def __init__(self, root, folder):
-        self.root = root
-        self.folder = folder
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT.format(root=root))
-
-    def spice(self, name, deck):
-        path = os.path.join(self.folder, name + ".sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
-                                capture_output=True, text=True)
-        with open(os.path.join(self.folder, name + ".log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        text = result.stdout + result.stderr
-        if result.returncode != 0:
-            raise FigureError(f"ngspice failed on {name}.sp, exit {result.returncode}")
-        for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "singular matrix" in lowered or "timestep too small" in lowered:
-                raise FigureError(f"{name}.sp: {line.strip()}")
-        return read_values(text)
-
+class Runner(SpiceRunner):
     def verilog(self, inputs_ua, parameters):
         image = os.path.join(self.folder, "trim.vvp")
         sources = ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "model/trim_tb.sv"]

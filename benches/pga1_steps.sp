@@ -10,7 +10,8 @@ iiref vdd iref 10u
 ven en 0 {vdd}
 
 * BIAS LINE AND TRIM DAC AT MID-CODE
-xbias vdd 0 iref en ib ib_pga2 ib_cmfb ib_dac ib_quant bias
+xbias vdd 0 iref en ib ib_pga2 ib_cmfb ib_dac ib_quant
++ open_pga1 open_pga2 open_cmfb open_dac open_quant bias
 xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 inp inn idac en ib_dac dac
 vd0 d0 0 0
 vd1 d1 0 0

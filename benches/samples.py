@@ -21,11 +21,17 @@ def collect(out, bench, corner, names):
         raise FigureError(f"no samples of {bench} at {corner} under {out}")
     rows = []
     for number, folder in sorted(samples):
-        path = os.path.join(folder, "run.log")
-        if not os.path.exists(path):
-            raise FigureError(f"{path} is missing")
-        with open(path) as handle:
-            values = read_values(handle.read())
+        # a deck's figures are in run.log and its post script's in post.log, a command
+        # bench's in command.log
+        logs = [os.path.join(folder, name) for name in ("run.log", "command.log")]
+        present = [log for log in logs if os.path.exists(log)]
+        if len(present) != 1:
+            raise FigureError(f"{folder} holds {len(present)} of run.log and command.log, not one")
+        post = os.path.join(folder, "post.log")
+        values = {}
+        for path in present + ([post] if os.path.exists(post) else []):
+            with open(path) as handle:
+                values.update(read_values(handle.read()))
         missing = [name for name in names if name not in values]
         if missing:
             raise FigureError(f"sample {number} printed no {', '.join(missing)}")

@@ -13,7 +13,9 @@ xloops vdd vss inp inn outp outn iref en d0 d1 d2 d3 d4 d5 d6 d7
 + xp xn fb1p fb1n fb2p fb2n vcmfb_out vcmfb_in
 
 * BIAS
-xbias vdd vss iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant bias
+* the Q channel's lines stay open
+xbias vdd vss iref en ib_pga1 ib_pga2 ib_cmfb ib_dac ib_quant
++ open_pga1 open_pga2 open_cmfb open_dac open_quant bias
 
 * TRIM DAC
 xdac vdd vss d0 d1 d2 d3 d4 d5 d6 d7 inp inn idac en ib_dac dac

@@ -44,7 +44,7 @@ xoffb vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * one M1 unit at about its density over a resistor: X1 and S2 sit near 0.35 V
 xrpp vrep vpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3
 xrm1 vrep vrep vrs vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.6 ps=5.6
-xrr vrs vss vss sky130_fd_pr__res_high_po w=0.69 l=49
+xrr vrs vss vss sky130_fd_pr__res_high_po w=0.69 l=56
 xcg vrep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * DAC COMMON-MODE RETURN

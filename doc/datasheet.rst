@@ -306,3 +306,119 @@ every parameter from block runs at the corner, trims in the model, and runs
 the eight-step DC search on the transistors for the same inputs (1.5 uA and
 -4 uA); the model's code and the transistors' agree to the code at every
 corner in the run named above.
+
+I/Q pair
+--------
+
+The pair is two of the channels above, I and Q, for the radar's complex IF,
+on one bias (one iref pin) and one supply. Each channel has two trims of its
+own outside the chain. The gain trim sits in each input lead, between the pin
+and the first stage's input X1, and divides the mixer's current against its
+2 kOhm source. The phase trim switches capacitance onto each output to vss and
+moves the output pole. Q's trims take the codes and I's their complement, so one
+code word sets the mismatch of the pair either side of balance. Each gain
+setting uses other R_E units and has its own mismatch, so the control logic
+(rtl/control_iq.sv) holds a gain code and a phase code for each of the six
+settings and applies the entry of the setting in use. Both offset searches run
+in step, each on its own quantizer and DAC, in the same 37 clock cycles as the
+single channel.
+
+Pins of the pair
+~~~~~~~~~~~~~~~~
+
+The pins not listed are those of the single channel, shared by both channels
+(en, g[2:0], clk, rst_n, trim, iref, vdd, vss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - inp_i, inn_i, inp_q, inn_q
+     - in
+     - near 0.3 to 0.45 V, held by the IP
+     - each channel's mixer current, 2 kOhm Norton
+   * - outp_i, outn_i, outp_q, outn_q
+     - out
+     - common mode VDD/2, 0.4 Vppd at 2 MHz
+     - each channel's differential output
+   * - tab_addr[2:0], tab_data[10:0], tab_write
+     - in
+     - CMOS, VDD
+     - write the trim codes of one gain setting (below)
+   * - code_i[7:0], code_q[7:0], trim_done
+     - out
+     - CMOS, VDD
+     - each channel's offset code; both searches finished
+   * - code_in[7:0], load_i, load_q
+     - in
+     - CMOS, VDD
+     - load_i or load_q high for one clock loads code_in into that channel's DAC
+
+Trim table
+~~~~~~~~~~
+
+The table has one entry per gain setting, written on a rising clock edge while
+tab_write is high. Reset sets every entry to mid-scale. The entry in use
+follows the stage selects that the logic drives, so the 30 dB entry is applied
+for the whole of an offset search whatever g is, and g = 6 and 7 use entry 5.
+A write takes effect at once, also to the entry in use, so the table is loaded
+before a trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Bits
+     - Reset
+     - Function
+   * - tab_addr
+     - 3
+     - 
+     - entry 0 to 5, the gain setting; 6 and 7 are ignored
+   * - tab_data[10:5]
+     - 6
+     - 32
+     - gain code c: Q's gain trim at c, I's at 63 - c; Q's gain rises with c
+   * - tab_data[4:0]
+     - 5
+     - 16
+     - phase code p: Q's phase trim at p, I's at 31 - p; Q lags more as p rises
+
+The gain trim of one lead is a number of identical units in parallel, each a
+res_high_po resistor of about 3.7 kOhm at tt with an NMOS switch of a tenth of
+its resistance: 32 + j units below code 32 and 65 + 3 j from there (j the low
+five bits of the code), 32 to 158 in all, so R_T runs from about 115 Ohm to
+23 Ohm at tt and stays at or below 146 Ohm at every corner. The two slopes keep
+the pair's steps within a factor of 1.6 of each other. The phase trim is five
+binary-weighted groups of 10 fF MIM units (one 2.09 x 2.09 um unit repeated),
+0.30 pF per output at code 31 at tt. Its pair step is 0.069 degrees at 10 MHz
+at tt, 0.092 to 0.099 at ss and 0.048 to 0.051 at ff, because it follows the
+output resistor and the MIM capacitance together. Neither trim draws current.
+
+Trim procedure of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain and phase codes are found first, because the offset of a channel
+depends on its gain code (the first stage's Vgs mismatch drives its current
+into 2 kOhm plus twice R_T). At 25 C, with both mixers connected:
+
+1. Drive both channels' inputs with the same tone current, in phase.
+2. For each gain setting g = 0 to 5, set g and find the gain code by six
+   decisions at 1 MHz, from the top bit: write the trial code into entry g with
+   the phase code at 16, and keep the trial bit while |Vod_q| is below
+   |Vod_i|. Then find the phase code by five decisions at 10 MHz with that gain
+   code in place, keeping a trial bit while Q's output leads I's. Write both
+   into entry g.
+3. Remove the tone (mixers quiet) and run the offset trim as for one channel:
+   raise trim, wait for trim_done, read code_i and code_q.
+4. Store the table and the two codes. After a reset or power cycle write the
+   table through its port and the codes through code_in with load_i and
+   load_q.
+
+The phase trim matches the two channels' delays: their mismatch comes from
+their poles, so it grows with frequency, and so does the trim's correction. A
+constant quadrature error of the LO is not an IF mismatch, and the phase trim
+does not correct it.

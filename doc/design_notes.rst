@@ -156,6 +156,33 @@ Mismatch draws move when a device is added
    matched the fixed DAC, so they change nothing at DC. Mismatch runs are
    compared as statistics after a netlist change, never sample by sample.
 
+First stage's x1 setting 0.15 dB high at ff_hot
+   At ff, 125 C the first stage's input and S2 sat at 0.31 V, which left the
+   S2 sinks' cascode at 0.119 V of Vds against 0.119 V of Vdsat and 0.40 mS of
+   output conductance. The sink's output resistance, about 40 kOhm, takes
+   R_F's voltage at S2 as current, which adds about 0.03 to every current
+   gain of the stage; x1 gains most, so step 1 was 5.87 dB. The replica
+   resistor that sets the input level went from 49 to 56 um, which raises X1
+   and S2 by 14 % at every corner (0.38 V at tt, 0.45 V at ss_hot): step 1 at
+   ff_hot is 5.96 dB and the headroom run's least margin rose from 15 mV
+   (pga1's S2 cascode, ss_hot) to 56 mV (pga2's sources).
+
+Gain trim at its 150 Ohm limit once X1 rose
+   With X1 at 0.45 V the gain trim's switches lost gate drive, and R_T at code
+   0 reached 149.9 Ohm at ss_hot. The unit resistor went from 6 to 5.8 um
+   (146.4 Ohm); the pair's span at ff_cold fell from 0.624 to 0.609 dB either
+   side. The trims' bench now holds X1 at both 0.30 and 0.45 V and states the
+   worse of the two.
+
+No operating point for the pair at setting 0
+   At 25 C with the ss models, the pair at g = 0 found no operating point:
+   dynamic and true gmin stepping and source stepping failed in turn, and the
+   transient operating point ran for minutes. The phase trim's off capacitors
+   leave nodes that only a junction holds at DC. Every deck of the pair puts
+   1 TOhm from every node to ground, as the channel's offset bench does: the
+   same point then converges by dynamic gmin stepping in about 800 iterations,
+   6 to 7 s.
+
 Layout
 ------
 
@@ -187,6 +214,14 @@ Crossing met2 runs in the control logic
    The vcas and idac lines crossed the off-switch drain runs on met2 and
    shorted them. The cascode line now runs on met4 from the left-edge bias
    lines, and idac runs only to the DAC return and its cascodes.
+
+Replica resistor left unconnected after a change of length
+   The contact from the replica resistor's far end to its met2 run was placed
+   at a fixed x (91.6 um), where the 49 um resistor ended. With the resistor at
+   56 um the via landed on the resistor's body, the replica's node vrs was
+   open in the extracted netlist, and X1 came out at 0.74 V at tt in the pair
+   (0.38 V on the schematic). The via now follows the resistor's head. The
+   layout's own LVS (signoff/pga1.toml) would have failed on the open node.
 
 Benches
 -------
@@ -291,6 +326,45 @@ Device probes in the extracted first stage
    as a share of M2's nominal 150 uA. The headroom record reads Vds and Vdsat
    by device name, so ``make headroom`` runs with ``--schematic``.
 
+Solved operating points for the offset bench
+   Every operating point of the chain ends in gmin stepping from scratch (about
+   5 s). A run that starts from nodesets of a solved point of the same sample
+   converges in about 15 Newton iterations, 0.75 s, even across codes
+   hundreds of mV apart, as long as the DAC's bit drivers are left free. The
+   nodesets must come from the same temperature: from 125 C a point at 25 C
+   took 28 s. The offset bench therefore solves its points at the corner and at
+   25 C from scratch in a first run, writes them as nodesets, and runs the
+   search at 25 C and the held checks at the corner in two more runs of the
+   same sample. Each later run first repeats the first run's point and stops if
+   Vod differs by more than 0.5 mV, which would mean another mismatch draw.
+   Three samples at ss_hot gave the same codes and offsets to 1 uV as the
+   single-run deck, in a third of the time. The held-code library is split in
+   its 25 C part (held_25c.inc) and its corner part (held.inc) for this.
+
+Solved operating points do not help the pair
+   ngspice applies every nodeset at each Newton iteration by clearing its row
+   against every node of the circuit, so the cost grows with both. For the pair
+   (about 500 nodesets) an iteration took 200 ms against 7 ms from scratch,
+   and an operating point 5 to 8 s, no better than gmin stepping. With only a
+   fifth of the nodes set, Newton fell back to gmin stepping. A DC sweep of the
+   codes, where each point starts from the last, needed gmin stepping at most
+   points because the trims' gates flip. The pair's benches solve every point
+   from scratch, and the pair's offset bench runs one channel of the pair at a
+   time, where nodesets do help.
+
+The pair's trims searched one decision at a time
+   The six gain decisions and five phase decisions at six settings are 66 AC
+   runs at 25 C, each with an operating point of the pair from scratch (6 to
+   12 s): 8 to 15 minutes a sample. Because the trims carry no DC current, a
+   code changes only the switches' gates, and the pair's ratio at any code
+   follows from one run before trim and the trims' own sizes. The iq bench runs
+   the pair once per setting at mid-scale and three times more at 30 dB for the
+   two trims' sizes in that sample, takes the same six and five decisions on
+   those figures, and judges the codes it found with the pair at the corner's
+   temperature: 15 operating points a sample. On the codes it picks, a trimmed
+   sample at 25 C came out within 0.002 dB and 0.06 degrees at 10 MHz
+   (ss_cold sample 1).
+
 Model and logic
 ---------------
 
@@ -334,3 +408,12 @@ The trim transient's code vector
    could not tell the top codes apart. The library now keeps its result in
    ``found``, and the trim curve reads ``code`` itself; the chain bench's
    figures at tt are unchanged (code 97, 37 cycles, 1.08 mV).
+
+d_cosim ports wider than 32 bits
+   ngspice 45's link to Icarus keeps one 32-bit word for each port of the
+   cosimulated module. With a 33-bit input and a 51-bit output vector the run
+   hung; with only the input split, it hung too; with only the outputs split,
+   the clock (the top input bit) was lost and no search ran. The wrapper of
+   control_iq splits its input into 18 and 15 bits and its output into 24 and
+   27. d_cosim joins the ports in their order, so the instance still has one
+   input and one output vector.

@@ -5,8 +5,10 @@ Findings R1 to R8 come from the review of the plan against the specification,
 made before the design work; the plan was fixed after it. A second reading of
 the plan added S1 to S3. R9 to R13 come from reading the first cut (netlists,
 the operating points of failing mismatch samples, the trim transient and
-crossed corners). The table keeps each finding with the test or run that
-covers it.
+crossed corners), and R14 and R15 from reading the signed-off channel (a clean
+CI run, the gain bench under mismatch). The table keeps each finding with the
+test or run that covers it. The review of the I/Q pair's plan (P1 to P6) has a
+table of its own below.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +35,9 @@ covers it.
      - pga1's signal path is all NMOS; pga2's M1 and M2 are minimum length in
        their own wells; cmfb and quantizer inputs are NMOS.
      - ``make headroom`` (Vds - Vdsat of every signal device at ss, -40 C, 1.62 V
-       at both output peaks; recorded in runs/headroom.txt, least 52 mV on
-       pga1's S2 cascodes); thd and gain rows at ss_cold.
+       at both output peaks; recorded in runs/headroom.txt, least 65 mV on
+       pga2's S2 sources, 101 mV on pga1's S2 cascodes since R14's fix);
+       thd and gain rows at ss_cold.
    * - R3
      - The common-mode half of pga1's loop has the most loop gain and the stability
        budget counted one pole.
@@ -152,6 +155,33 @@ covers it.
        loop's diode sees the steered sinks' Vds, and the pair's tail has room
        at ss_cold.
      - chain bench prints ocm_error_mv; project row output_cm (within 50 mV).
+   * - R14
+     - The gain steps under mismatch were stated nowhere. A 40-sample gain run
+       gave a worst step error of 0.252 dB at ff_hot, where step 1 (pga1 x1 to
+       x2) sat 0.15 dB low on average.
+     - low
+     - Cause: at ff_hot the first stage's input and S2 sat at 0.31 V, which
+       left the S2 sinks' cascode 0.119 V of Vds against 0.119 V of Vdsat.
+       Their output resistance fell to about 40 kOhm, and R_F over it added
+       0.03 to every current gain of pga1, so the x1 setting gained most.
+       The replica resistor that sets the input level went from 49 to 56 um
+       (X1 and S2 14 % higher at every corner). Step 1 at ff_hot is now
+       -0.06 dB nominal, and the least headroom margin at ss_cold moved from
+       pga1's S2 cascodes (52 mV) to pga2's sources (65 mV). The spread is
+       stated in the datasheet.
+     - ``make gain40`` (40 samples at tt, ss_hot and ff_hot; runs/gain40.txt
+       and per-sample CSVs): worst step error 0.136, 0.126 and 0.154 dB, each
+       channel's gain 0.09 to 0.11 dB sigma; gain_step at every corner.
+   * - R15
+     - CI took 33 minutes on 8 cores before the pair's runs, most of it the
+       offset bench at about 80 s a sample.
+     - medium
+     - The offset bench is now a command bench that solves the chain's
+       operating point from scratch once at each temperature and starts the
+       search and the held checks from those solutions (nodesets), three times
+       faster a sample with the same figures. The pair's mismatch benches run
+       fewer samples in CI than in their records (``make pair40``).
+     - CI's own time, stated in the README.
 
 Crossed corners
 ---------------
@@ -169,3 +199,63 @@ loop 51.8 degrees at ss_cold with res low; every offset sample linear and
 within 20 mV (worst -11.3 mV). The typical-only bandwidth row (40 MHz) reads as
 missed there only because the run puts every row at the crossed corners; it is
 stated at tt alone.
+
+I/Q pair
+--------
+
+The plan of the I/Q pair and of drawing the channel was reviewed the same way,
+against the specification and the plan alone. Each finding and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A gain code and a phase code found at 30 dB do not hold at the other
+       settings: each setting uses other R_E units, and at g = 0 the ratio part
+       of a 30 dB code comes back with its sign reversed (0.11 to 0.22 dB
+       sigma, a third to two thirds of the samples over 0.1 dB).
+     - high
+     - control_iq holds a gain code and a phase code for each of the six
+       settings and applies the entry of the setting in use, the 30 dB entry
+       during a search.
+     - The iq bench finds and judges the codes of every setting (rows iq_gain,
+       iq_phase); the pair's whole-circuit bench checks the entry applied during
+       and after a search (pair_trim_table).
+   * - P2
+     - The offset code depends on the gain code, because M1's Vgs mismatch
+       drives current into 2k + 2 R_T.
+     - medium
+     - The table is loaded before the offset search, in the procedure and in
+       every bench of the pair; R_T spans about 150 to 25 Ohm.
+     - pair_offset searches and holds the code with the gain code at 0 and at
+       63 (row pair_offset, every sample linear at both).
+   * - P3
+     - The pair's whole-circuit bench was planned at three of the five corners.
+     - medium
+     - pair_chain at all five corners.
+     - Rows pair_trim_cycles, pair_offset_i and pair_offset_q at every corner.
+   * - P4
+     - The phase trim's range and capacitance were twice what the plan stated.
+     - low
+     - Five bits of about 10 fF on each output (31 units, 0.30 pF at tt).
+     - ptrim bench (span and steps at every corner); pair_bandwidth at ss with
+       the trims at both ends.
+   * - P5
+     - The gain trim's noise cost was understated (2.3 dB at 300 Ohm).
+     - low
+     - R_T at most 150 Ohm at any code and corner.
+     - Row gtrim_resistance; the pair's input-referred noise at gain codes 0
+       and 63 (pair_noise, reported).
+   * - P6
+     - gtrim's X1 pins had the names of pga1's outputs, so a trim wired by name
+       would bypass pga1 and the DAC.
+     - low
+     - gtrim's X1 side is x1p and x1n.
+     - pair_gain: each channel's gain at every setting (a bypassed first stage
+       gives the wrong gain at every setting).

@@ -478,7 +478,7 @@ def build():
     # LONG RESISTORS OF THE BIAS REFERENCE
     longs = {}
     for name, w, l, y, nets in (("cbr", 1.41, 95.0, -3.1, ("vss", "vcs")), ("pcr", 0.69, 84.0, -5.3, ("vdd", "vpcs")),
-                                ("rr", 0.69, 49.0, -7.5, ("vss", "vrs"))):
+                                ("rr", 0.69, 56.0, -7.5, ("vss", "vrs"))):
         longs[name] = resistor(d, 39.0, y, w, l, nets, horizontal=True)
     d.rect("rpm", 38.8, -7.7, 39.0 + 95.0 + 2 * RES_HEAD + 0.2, -1.49)
     d.rect("psdm", 38.89, -7.61, 39.0 + 95.0 + 2 * RES_HEAD + 0.11, -1.58)
@@ -584,8 +584,8 @@ def connect(d, rows, tc, head, heads, rz, longs):
     pc = r["pc"]
     vline(d, "met3", 137.9, pcr[1][1], up(pc, 0.5), "vpcs")
     via2(d, 137.9, up(pc, 0.5), "vpcs")
-    via1(d, 91.6, rr[1][1], "vrs")
-    hline(d, "met2", 91.6, 112.5, rr[1][1], "vrs")
+    via1(d, rr[1][0], rr[1][1], "vrs")
+    hline(d, "met2", rr[1][0], 112.5, rr[1][1], "vrs")
     via2(d, 112.5, rr[1][1], "vrs")
     vline(d, "met3", 112.5, rr[1][1], 64.8, "vrs")
     via2(d, 112.5, 64.8, "vrs")

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import sys
@@ -163,10 +165,122 @@ class Distortion(unittest.TestCase):
             os.unlink(handle.name)
 
 
+def pair_gains(offset_db=0.0):
+    return {f"gain_{channel}_code{code}_g{g}": 6.0 * g + offset_db
+            for channel in figures.CHANNELS for code in figures.TRIM_ENDS for g in range(6)}
+
+
+class PairGainSteps(unittest.TestCase):
+    def test_exact_steps(self):
+        values = pair_gains(-0.4)
+        values.update({f"gain_q_code63_g{g}": 6.0 * g + 0.3 for g in range(6)})
+        figures_out = figures.pair_gain_steps(values)
+        self.assertAlmostEqual(figures_out["step_error_db"], 0.0, places=9)
+        self.assertAlmostEqual(figures_out["gain30_q_code63_db"], 30.3, places=9)
+        self.assertAlmostEqual(figures_out["gain30_i_code63_db"], 29.6, places=9)
+
+    def test_worst_in_either_order(self):
+        values = pair_gains()
+        values["gain_i_code0_g2"] = 12.2
+        values["gain_q_code63_g5"] = 29.75
+        self.assertAlmostEqual(figures.pair_gain_steps(values)["step_error_db"], 0.25, places=9)
+        values = pair_gains()
+        values["gain_i_code0_g5"] = 29.75
+        values["gain_q_code63_g2"] = 12.2
+        figures_out = figures.pair_gain_steps(values)
+        self.assertAlmostEqual(figures_out["step_error_db"], 0.25, places=9)
+        self.assertAlmostEqual(figures_out["step_error_q_code63_db"], 0.2, places=9)
+
+    def test_short_step_counts(self):
+        values = pair_gains()
+        values.update({f"gain_q_code0_g{g}": 3.0 * g for g in range(6)})
+        self.assertAlmostEqual(figures.pair_gain_steps(values)["step_error_db"], 3.0, places=9)
+
+    def test_falling_gain_counts(self):
+        values = pair_gains()
+        values.update({f"gain_i_code63_g{g}": 30.0 - 6.0 * g for g in range(6)})
+        self.assertAlmostEqual(figures.pair_gain_steps(values)["step_error_db"], 12.0, places=9)
+
+    def test_missing_end_fails(self):
+        values = pair_gains()
+        del values["gain_q_code63_g4"]
+        with self.assertRaises(figures.FigureError):
+            figures.pair_gain_steps(values)
+
+    def test_garbled_line_fails(self):
+        text = "\n".join(f"{name} = {value}" for name, value in pair_gains().items())
+        text = text.replace("gain_i_code0_g2 = 12.0", "gain_i_code0_g2 = 1l.9")
+        with self.assertRaises(figures.FigureError):
+            figures.pair_gain_steps(figures.read_values(text))
+
+
+class PairDistortion(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, channel, code, third, points=500):
+        f = 2e6
+        with open(os.path.join(self.folder.name, f"wave_{channel}_code{code}.txt"), "w") as handle:
+            for n in range(points + 1):
+                t = 2e-6 + 2 / f * n / points
+                v = 0.2 * math.sin(2 * math.pi * f * t) + third * 0.2 * math.sin(6 * math.pi * f * t + 0.3)
+                handle.write(f"{t:.9e} {v:.9e}\n")
+
+    def write_all(self, thirds):
+        for (channel, code), third in zip([(c, k) for c in figures.CHANNELS for k in figures.TRIM_ENDS], thirds):
+            self.write(channel, code, third)
+
+    def test_worst_in_either_order(self):
+        self.write_all([0.01, 0.002, 0.002, 0.005])
+        figures_out = figures.pair_thd(self.folder.name, 2e6)
+        self.assertAlmostEqual(figures_out["thd_dbc"], -40.0, delta=0.05)
+        self.assertAlmostEqual(figures_out["thd_q_code63_dbc"], -46.02, delta=0.05)
+        self.write_all([0.005, 0.002, 0.002, 0.01])
+        figures_out = figures.pair_thd(self.folder.name, 2e6)
+        self.assertAlmostEqual(figures_out["thd_dbc"], -40.0, delta=0.05)
+        self.assertAlmostEqual(figures_out["thd_i_code0_dbc"], -46.02, delta=0.05)
+
+    def test_double_third(self):
+        self.write_all([0.002, 0.02, 0.002, 0.002])
+        figures_out = figures.pair_thd(self.folder.name, 2e6)
+        self.assertAlmostEqual(figures_out["thd_dbc"], -33.98, delta=0.05)
+        self.assertAlmostEqual(figures_out["fundamental_i_code63_vpk"], 0.2, delta=1e-3)
+
+    def test_missing_record_fails(self):
+        self.write_all([0.01, 0.01, 0.01])
+        with self.assertRaises(figures.FigureError):
+            figures.pair_thd(self.folder.name, 2e6)
+
+    def test_garbled_record_fails(self):
+        self.write_all([0.01] * 4)
+        with open(os.path.join(self.folder.name, "wave_q_code0.txt"), "a") as handle:
+            handle.write("3e-6 0.1 0.2\n")
+        with self.assertRaises(figures.FigureError):
+            figures.pair_thd(self.folder.name, 2e6)
+
+    def test_command_line(self):
+        self.write_all([0.01] * 4)
+        with open(os.path.join(self.folder.name, "run.log"), "w") as handle:
+            handle.write("tone_hz = 2e6\n")
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(figures.main(["figures.py", "pair_thd", self.folder.name]), 0)
+            os.unlink(os.path.join(self.folder.name, "wave_i_code63.txt"))
+            self.assertEqual(figures.main(["figures.py", "pair_thd", self.folder.name]), 1)
+        self.assertIn("thd_dbc = -40", printed.getvalue())
+
+
 class CommandLine(unittest.TestCase):
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(figures.main(["figures.py", "gain", folder]), 1)
+
+    def test_pair_gain_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(figures.main(["figures.py", "pair_gain", folder]), 1)
 
     def test_unknown_figure_fails(self):
         self.assertEqual(figures.main(["figures.py", "noise"]), 2)

@@ -14,5 +14,6 @@ op
 set code = 93
 .endc
 
+.include benches/lib/held_25c.inc
 .include benches/lib/held.inc
 .end

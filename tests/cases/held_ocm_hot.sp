@@ -24,5 +24,6 @@ set search_temp = 25
 .endc
 
 .include benches/lib/search.inc
+.include benches/lib/held_25c.inc
 .include benches/lib/held.inc
 .end

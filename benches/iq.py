@@ -1,0 +1,326 @@
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from figures import FigureError, need  # noqa: E402
+from runs import Runner  # noqa: E402
+
+SETTINGS = range(6)
+GAIN_BITS = 6
+PHASE_BITS = 5
+GAIN_MID = 32
+PHASE_MID = 16
+NOMINAL_GAIN_SPAN_DB = 1.46  # Q against I from code 0 to 63, gtrim bench at tt
+NOMINAL_PHASE_STEP_DEG = 0.069  # one phase code at 10 MHz, ptrim bench at tt
+GAIN_LIMIT_DB = 0.1
+PHASE_LIMIT_DEG = 0.5
+CM_LIMIT_MV = 100
+GAIN_WINDOW_DB = 2.0  # each channel's own gain about 6.02 dB a setting
+
+OPTIONS = "option klu rshunt=1e12 keepopinfo"
+
+CIRCUIT = """VARBIC I/Q pair, {part}
+.include {header}
+.include {netlist}
+.include circuits/pair.spice
+.include benches/lib/pair_fixture.inc
+.include benches/lib/pair.inc
+.include benches/lib/static.inc
+.include benches/lib/pair_codes.inc
+.include benches/lib/gaincode.inc
+vgcode gcode 0 5
+
+* TONE
+* the same current into both channels, in phase
+iin_i inn_i inp_i dc 0 ac 1
+iin_q inn_q inp_q dc 0 ac 1
+"""
+
+
+# GAIN TRIM CODE TO RESISTANCE
+def gtrim_units(code):
+    """Units on in a gain trim lead: 32 + j below code 32, 65 + 3 j from there, j the low five bits."""
+    low = code & 31
+    return 32 + low if code < 32 else 65 + 3 * low
+
+
+def trim_ratio_db(code, unit_ohm):
+    """Q over I from the two gain trims alone, Q at code and I at its complement, into a 2 kOhm source."""
+    r_q = unit_ohm / gtrim_units(code)
+    r_i = unit_ohm / gtrim_units(63 - code)
+    return 20 * math.log10((1000 + r_i) / (1000 + r_q))
+
+
+def unit_from_span(span_db):
+    """The unit resistance whose trim pair spans span_db from code 0 to 63, by bisection."""
+    if not 0 < span_db < 6:
+        raise FigureError(f"a gain trim span of {span_db:.4g} dB has no unit resistance")
+    low, high = 1.0, 1e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if trim_ratio_db(63, middle) - trim_ratio_db(0, middle) < span_db:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# SEARCHES
+def search(bits, keep):
+    """Successive approximation from the top bit: a trial bit stays where keep(trial) holds."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if keep(trial):
+            code = trial
+    return code
+
+
+def gain_code(pretrim_db, unit_ohm):
+    """Six decisions on the sign of |Vod_q| - |Vod_i|: a trial stays while Q is still the smaller."""
+    return search(GAIN_BITS, lambda code: pretrim_db + trim_ratio_db(code, unit_ohm)
+                  - trim_ratio_db(GAIN_MID, unit_ohm) < 0)
+
+
+def phase_code(pretrim_deg, step_deg):
+    """Five decisions on the sign of the phase of Q against I: a trial stays while Q still leads."""
+    return search(PHASE_BITS, lambda code: pretrim_deg - (code - PHASE_MID) * step_deg > 0)
+
+
+def image_rejection_db(gain_db, phase_deg):
+    ratio = 10 ** (gain_db / 20)
+    cross = 2 * ratio * math.cos(math.radians(phase_deg))
+    rejected = 1 - cross + ratio ** 2
+    if rejected <= 0:
+        return 300.0
+    return 10 * math.log10((1 + cross + ratio ** 2) / rejected)
+
+
+def in_range(codes, gain_span_db, phase_step_deg):
+    """Codes off both ends, and each trim moving by 0.5 to 2 times its nominal size in this sample."""
+    inside = all(0 < gain < 63 and 0 < phase < 31 for gain, phase in codes)
+    gain_ok = 0.5 * NOMINAL_GAIN_SPAN_DB <= gain_span_db <= 2 * NOMINAL_GAIN_SPAN_DB
+    phase_ok = 0.5 * NOMINAL_PHASE_STEP_DEG <= phase_step_deg <= 2 * NOMINAL_PHASE_STEP_DEG
+    return inside and gain_ok and phase_ok
+
+
+# DECKS
+def measure(label, setting, gain, phase):
+    """One AC run at 1 and 10 MHz with the codes given: Q against I, each channel's own gain and its
+    output common mode from the run's operating point."""
+    return f"""
+alter vgcode dc={setting}
+alter vgtcode dc={gain}
+alter vptcode dc={phase}
+ac lin 10 1e6 10e6
+let vod_q = v(outp_q)-v(outn_q)
+let vod_i = v(outp_i)-v(outn_i)
+let ratio = vod_q/vod_i
+let gain_db = db(ratio[0])
+let phase_deg = 180/pi*cph(ratio)
+let phase10_deg = phase_deg[9]
+let own_q_db = db(vod_q[0]) - db(2000)
+let own_i_db = db(vod_i[0]) - db(2000)
+echo "gain_{label}_db = $&gain_db"
+echo "phase_{label}_deg = $&phase10_deg"
+echo "own_q_{label}_db = $&own_q_db"
+echo "own_i_{label}_db = $&own_i_db"
+let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
+let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
+echo "ocm_q_{label}_mv = $&ocm_q_mv"
+echo "ocm_i_{label}_mv = $&ocm_i_mv"
+let runs = $runs + 1
+set runs = "$&runs"
+"""
+
+
+def trim_deck(header, netlist):
+    """At 25 C: the pair before trim at every setting, and the trims' own sizes at 30 dB."""
+    lines = [CIRCUIT.format(part="before trim at 25 C", header=header, netlist=netlist),
+             f".control\n{OPTIONS}\noption temp=25\nset runs = 1\n"]
+    for setting in SETTINGS:
+        lines.append(measure(f"pre_g{setting}", setting, GAIN_MID, PHASE_MID))
+    lines.append(measure("c63", 5, 63, PHASE_MID))
+    lines.append(measure("c0", 5, 0, PHASE_MID))
+    lines.append(measure("p0", 5, GAIN_MID, 0))
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def search_deck(header, netlist):
+    """At 25 C: the six and five decisions of the procedure, each on an AC run of the pair."""
+    lines = [CIRCUIT.format(part="searched one decision at a time at 25 C", header=header, netlist=netlist),
+             f".control\n{OPTIONS}\noption temp=25\n"]
+    for setting in SETTINGS:
+        lines.append(f"""
+alter vgcode dc={setting}
+alter vptcode dc={PHASE_MID}
+set gain = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $gain + $weight
+  alter vgtcode dc=$&trial
+  ac lin 1 1e6 1e6
+  let ratio_db = db((v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i)))
+  if ratio_db lt 0
+    set gain = "$&trial"
+  end
+end
+alter vgtcode dc=$gain
+set phase = 0
+foreach weight 16 8 4 2 1
+  let trial = $phase + $weight
+  alter vptcode dc=$&trial
+  ac lin 1 10e6 10e6
+  let phase_deg = 180/pi*ph((v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i)))
+  if phase_deg gt 0
+    set phase = "$&trial"
+  end
+end
+echo "gain_code_g{setting} = $gain"
+echo "phase_code_g{setting} = $phase"
+""")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def check_deck(header, netlist, codes, temperature=None):
+    """At the corner's temperature (or the one given) with the codes held: Q against I from 1 to
+    25 MHz at every setting."""
+    lines = [CIRCUIT.format(part="trimmed at the corner", header=header, netlist=netlist),
+             f".control\n{OPTIONS}\n"]
+    if temperature is not None:
+        lines.append(f"option temp={temperature}\n")
+    for setting, (gain, phase) in zip(SETTINGS, codes):
+        lines.append(f"""
+alter vgcode dc={setting}
+alter vgtcode dc={gain}
+alter vptcode dc={phase}
+ac lin 25 1e6 25e6
+let ratio = (v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i))
+let gain_db = db(ratio)
+let phase_deg = 180/pi*cph(ratio)
+let gain_worst_db = vecmax(abs(gain_db))
+let phase_worst_deg = vecmax(abs(phase_deg))
+echo "gain_g{setting}_db = $&gain_worst_db"
+echo "phase_g{setting}_deg = $&phase_worst_deg"
+wrdata trimmed_g{setting}.txt gain_db phase_deg
+""")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def read_trimmed(path):
+    """(frequency, gain dB, phase deg) rows of wrdata's columns for two real vectors."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 4:
+                raise FigureError(f"{path}:{number}: expected 4 columns, got {len(fields)}")
+            try:
+                frequency, gain, _, phase = (float(field) for field in fields)
+            except ValueError as error:
+                raise FigureError(f"{path}:{number}: {error}") from None
+            rows.append((frequency, gain, phase))
+    if len(rows) < 2:
+        raise FigureError(f"{path}: no sweep")
+    return rows
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not all([folder, header, netlist]):
+        raise FigureError("run under signoff: SIGNOFF_DIR, _HEADER and _NETLIST are needed")
+    runner = Runner(os.getcwd(), folder)
+    figures = {}
+
+    # BEFORE TRIM, 25 C
+    before = runner.spice("trim", trim_deck(header, netlist))
+    working = True
+    for label in [f"pre_g{setting}" for setting in SETTINGS] + ["c63", "c0", "p0"]:
+        setting = 5 if label in ("c63", "c0", "p0") else int(label[-1])
+        for channel in ("q", "i"):
+            own = need(before, f"own_{channel}_{label}_db")
+            cm = need(before, f"ocm_{channel}_{label}_mv")
+            working &= abs(own - 6.02 * setting) <= GAIN_WINDOW_DB and abs(cm) <= CM_LIMIT_MV
+    gain_span = need(before, "gain_c63_db") - need(before, "gain_c0_db")
+    phase_step = (need(before, "phase_p0_deg") - need(before, "phase_pre_g5_deg")) / PHASE_MID
+    unit_ohm = unit_from_span(gain_span)
+
+    # SEARCHES
+    # The trims carry no DC current, so a code changes only the switches' gates and the
+    # pair's response at a code follows from the run before trim and the trims' own sizes
+    # measured in this sample. The gain trim's phase at 10 MHz (R_T against the pin's
+    # capacitance) is interpolated between its ends, in proportion to its gain.
+    codes = []
+    trim_span = trim_ratio_db(63, unit_ohm) - trim_ratio_db(0, unit_ohm)
+    for setting in SETTINGS:
+        pre_gain = need(before, f"gain_pre_g{setting}_db")
+        pre_phase = need(before, f"phase_pre_g{setting}_deg")
+        gain = gain_code(pre_gain, unit_ohm)
+        share = (trim_ratio_db(gain, unit_ohm) - trim_ratio_db(GAIN_MID, unit_ohm)) / trim_span
+        gain_phase = share * (need(before, "phase_c63_deg") - need(before, "phase_c0_deg"))
+        phase = phase_code(pre_phase + gain_phase, phase_step)
+        codes.append((gain, phase))
+        figures[f"gain_code_g{setting}"] = gain
+        figures[f"phase_code_g{setting}"] = phase
+        figures[f"pretrim_gain_g{setting}_db"] = pre_gain
+        figures[f"pretrim_phase_g{setting}_deg"] = pre_phase
+
+    # ONE DECISION AT A TIME
+    # A record's cross-check of the searches above: the same decisions, each on its own
+    # AC run of the pair, at about 66 operating points a sample.
+    if "--literal" in sys.argv[1:]:
+        literal = runner.spice("search", search_deck(header, netlist))
+        for setting in SETTINGS:
+            figures[f"computed_gain_code_g{setting}"] = codes[setting][0]
+            figures[f"computed_phase_code_g{setting}"] = codes[setting][1]
+        codes = [(int(need(literal, f"gain_code_g{setting}")), int(need(literal, f"phase_code_g{setting}")))
+                 for setting in SETTINGS]
+        for setting, (gain, phase) in zip(SETTINGS, codes):
+            figures[f"gain_code_g{setting}"] = gain
+            figures[f"phase_code_g{setting}"] = phase
+
+    # TRIMMED, AT THE CORNER
+    # A record can judge at 25 C instead, to part the trims' residue from the drift.
+    at_25c = "--at-25c" in sys.argv[1:]
+    after = runner.spice("check", check_deck(header, netlist, codes, 25 if at_25c else None))
+    worst_gain = worst_phase = 0.0
+    rejection = 300.0
+    for setting in SETTINGS:
+        for _, gain_db, phase_deg in read_trimmed(runner.path(f"trimmed_g{setting}.txt")):
+            worst_gain = max(worst_gain, abs(gain_db))
+            worst_phase = max(worst_phase, abs(phase_deg))
+            rejection = min(rejection, image_rejection_db(gain_db, phase_deg))
+        figures[f"gain_g{setting}_db"] = need(after, f"gain_g{setting}_db")
+        figures[f"phase_g{setting}_deg"] = need(after, f"phase_g{setting}_deg")
+
+    ranged = in_range(codes, gain_span, phase_step) and working
+    figures.update({
+        "pretrim_gain_db": need(before, "gain_pre_g5_db"),
+        "pretrim_phase_deg": need(before, "phase_pre_g5_deg"),
+        "gain_span_db": gain_span,
+        "phase_step_deg": phase_step,
+        "working": int(working),
+        "in_range": int(ranged),
+        "gain_db": worst_gain,
+        "phase_deg": worst_phase,
+        "image_rejection_db": rejection,
+        "within_gain": int(ranged and worst_gain <= GAIN_LIMIT_DB),
+        "within_phase": int(ranged and worst_phase <= PHASE_LIMIT_DEG),
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FigureError, OSError) as error:
+        print(f"iq: {error}", file=sys.stderr)
+        sys.exit(1)

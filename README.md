@@ -5,6 +5,9 @@ It takes the mixer's differential current (2 kOhm Norton impedance) and amplifie
 it in two current-mode stages by 0 to 30 dB in 6 dB steps into a 2 x 1 kOhm
 load. An on-chip successive-approximation search trims the output offset through
 an 8-bit current DAC at the first stage's input, and the tester reads the code.
+The I/Q pair puts two such channels on one bias for the radar's complex IF, with
+a gain trim and a phase trim per channel and a table of trim codes for every
+gain setting.
 
 Each stage is a common-gate current amplifier with shunt-series current
 feedback: the input node is held as a virtual ground and the current gain is
@@ -41,6 +44,11 @@ inn --+    NMOS common gate               PMOS common gate|--> outn
 | model | model/varbic_model.sv | real-number model of the chain from the DAC to the quantizer |
 | chip model | model/varbic_chip.sv | the model with rtl/control.sv, as the IP's pins see it |
 | flow | flow/run.sh | the stock OpenROAD flow of the control logic on sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 |
+| gtrim | circuits/gtrim.spice | the pair's gain trim: 32 to 158 parallel res_high_po units with NMOS switches in each input lead |
+| ptrim | circuits/ptrim.spice | the pair's phase trim: five binary groups of 10 fF MIM units on each output, switched to vss |
+| complement | circuits/complement.spice | the inverted trim codes for I |
+| pair | circuits/pair.spice | the pair's top: one bias, two channels each with its trims, and an open form for the loop benches |
+| control_iq | rtl/control_iq.sv | two searches in step and the table of trim codes per gain setting |
 
 The first stage is drawn (doc/pga1_layout.png, drawn by `make layout-png`), and
 every bench of the chain simulates the pga1 netlist extracted from the current
@@ -53,6 +61,29 @@ threshold and the output swing), trims itself with the same RTL in Icarus, and
 is compared with an eight-step DC search on the transistors for the same input.
 The logic's own testbench (benches/logic_tb.sv) runs the control logic around
 the model. doc/datasheet.rst states the IP for its user.
+
+## The I/Q pair
+
+```
+           iref (one pin)                    clk rst_n trim g[2:0] en      tab_addr tab_data tab_write
+             |                                 |                                     |
+          [bias] five lines a channel    [control_iq] two searches in step, one trim table entry per setting
+             |                                 | d, selects, az, strobe <-> q       | gcode, pcode
+inp_i,inn_i --[gtrim]-- X1 --> channel I: dac, pga1, pga2, cmfb, quantizer --[ptrim]--> outp_i, outn_i  (complement)
+inp_q,inn_q --[gtrim]-- X1 --> channel Q: dac, pga1, pga2, cmfb, quantizer --[ptrim]--> outp_q, outn_q  (codes)
+```
+
+Each channel of the pair is the chain above, unchanged, on its own five lines
+of the one bias. The gain trim in each input lead divides the mixer's current
+against its 2 kOhm: a 6-bit code sets R_T from about 146 to 19 Ohm over the
+corners, and Q against I spans 0.61 to 0.89 dB either side of balance in steps
+of 0.017 to 0.039 dB. The phase trim puts up to 31 units of 10 fF on each output:
+Q against I spans 0.74 to 1.53 degrees at 10 MHz either side in steps of 0.048 to
+0.099 degrees. Q takes the codes and I their complement. rtl/control_iq.sv runs
+both channels' offset searches in step and applies the trim table's entry of
+the gain setting in use, the 30 dB entry during a search; the tester writes the
+table before the offset trim (doc/datasheet.rst gives the procedure). The
+control logic runs in ngspice through d_cosim as the single channel's does.
 
 ## Results
 
@@ -112,6 +143,9 @@ the layout, runs the project's own tests (figure and record scripts, the bench
 libraries against known answers, the logic bench around the model, a d_cosim
 smoke deck), then `signoff run` on every configuration in signoff/.
 
+The pair's configuration, signoff/pair.toml, carries its own rows (kind models,
+the channel's five corners). `make test` runs it beside the channel's two.
+
 `make layout` writes build/gds/pga1.gds, which is never committed;
 signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
 its own bench. `make flow` runs the control logic's flow into build/flow and
@@ -126,6 +160,9 @@ failures too:
 | `make offset200` | the offset bench with 200 samples at ss_cold and ss_hot, and its per-sample figures (`make offset200-csv`) |
 | `make crossed`, `make crossed-offset` | the benches at crossed corners, on a copy of the project with benches/crossed_corners.toml |
 | `make model-records` | the model's trim over the whole input range, and its trimmed offset over 1,000 draws from the 200-sample runs' spread |
+| `make gain40` | the gain bench with 40 samples at tt, ss_hot and ff_hot, and its per-sample steps |
+| `make pair40` | the pair's matching (iq) and offset benches with 40 samples at ss_cold and ss_hot, against CI's 8 and 10, with per-sample figures |
+| `make iq-attempts` | the samples of `make pair40` that missed in iq, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider |
 
 `make model-records` also writes model/typical.txt (`make model-typical`), the
 parameters of its tt run of the model bench, which the logic bench uses. `make characteristics` writes
