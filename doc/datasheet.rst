@@ -422,3 +422,64 @@ The phase trim matches the two channels' delays: their mismatch comes from
 their poles, so it grows with frequency, and so does the trim's correction. A
 constant quadrature error of the LO is not an IF mismatch, and the phase trim
 does not correct it.
+
+Matching of the pair
+~~~~~~~~~~~~~~~~~~~~
+
+Before trim, Q against I at 30 dB and 25 C has a sigma of 0.19 dB at 1 MHz and
+0.21 degrees at 10 MHz (40 mismatch samples at ss, ``make pair40``,
+runs/iq40.txt). The trim procedure above, run by the iq bench on every sample at
+25 C and at every setting, leaves the pair within about 0.03 dB and 0.2 degrees
+at 25 C from 1 to 25 MHz. At the corner's temperature, with the codes held, the
+pair drifts away from that:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 40 samples, every setting, 1 to 25 MHz
+     - ss_cold (-40 C)
+     - ss_hot (125 C)
+   * - gain mismatch within 0.1 dB
+     - 36 of 40, worst 0.179 dB
+     - 39 of 40, worst 0.126 dB
+   * - phase mismatch within 0.5 degrees
+     - 35 of 40, worst 0.89 degrees
+     - 34 of 40, worst 0.71 degrees
+   * - image rejection, worst sample
+     - 39.7 dB
+     - 41.1 dB
+   * - image rejection, median sample
+     - 50.6 dB
+     - 49.6 dB
+
+The pair therefore misses its matching rows (at most 0.1 dB and 0.5 degrees in
+38 of 40 samples); both stand in signoff/pending. Judged at 25 C, the samples
+that miss are within 0.031 dB and 0.19 degrees, so the trims do their work and
+the misses are each channel's own drift between the trim and the corner. At
+ss_cold most of it comes from the second stage's PMOS switches in R_E and R_F,
+which have only 0.23 V of overdrive at -40 C: with them four times wider, the
+two worst ss_cold samples come within 0.065 dB and 0.3 degrees. The phase
+drift at ss_hot (0.5 degrees at 25 MHz in the worst sample) does not follow
+those switches (runs/iq_attempts.txt).
+
+Offset of the pair
+~~~~~~~~~~~~~~~~~~
+
+The offset code depends on the gain code in place during the search, by up to
+four codes between the ends of the gain trim (sigma 1.4 codes). With the table
+loaded before the search, as the procedure does, every one of 40 samples at
+each slow corner is within 20 mV at both ends of the gain trim: worst -14.0 mV
+at ss_cold and 13.9 mV at ss_hot, sigma 4.2 to 5.2 mV (``make pair40``,
+runs/pair_offset40.txt; each sample is one channel of the pair, with its gain
+code at 0 and at 63, which are Q's and I's states at either end).
+
+Noise cost of the gain trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain's own noise enters at X1, behind the gain trim, so referred to the
+mixer it grows with R_T, and R_T adds its own thermal noise. The pair's noise
+bench (.noise about the idle operating point, so an estimate) gives Q's
+input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out:
+65.9 nA with R_T at its highest (code 0) and 61.5 nA at its lowest (code 63) at
+tt, 72.4 and 66.2 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
+the trim costs 0.2 to 1.0 dB.
