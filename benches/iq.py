@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need  # noqa: E402
-from runs import Runner  # noqa: E402
+from runs import signoff_run  # noqa: E402
 
 SETTINGS = range(6)
 GAIN_BITS = 6
@@ -231,12 +231,7 @@ def read_trimmed(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not all([folder, header, netlist]):
-        raise FigureError("run under signoff: SIGNOFF_DIR, _HEADER and _NETLIST are needed")
-    runner = Runner(os.getcwd(), folder)
+    runner, header, netlist = signoff_run()
     figures = {}
 
     # BEFORE TRIM, 25 C

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need  # noqa: E402
-from runs import Runner, nodesets  # noqa: E402
+from runs import nodesets, signoff_run  # noqa: E402
 
 # Every operating point of the chain ends in gmin stepping when it starts from
 # scratch, so Newton's first try is cut short; KLU is faster per step. The chain
@@ -131,15 +131,6 @@ def trimmed(runner, circuit, first, setup="", label=""):
 
 FIGURES = ("code", "iref_pin_25c_mv", "iref_pin_mv", "step_25c_mv", "step_mv", "ocm_25c_mv", "ocm_mv",
            "failed_ops", "linear", "offset_mv", "within", "at_rail", "offset_src1k6_mv", "offset_src2k4_mv")
-
-
-def signoff_run():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not all([folder, header, netlist]):
-        raise FigureError("run under signoff: SIGNOFF_DIR, _HEADER and _NETLIST are needed")
-    return Runner(os.getcwd(), folder), header, netlist
 
 
 def main():

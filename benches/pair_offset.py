@@ -4,7 +4,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need  # noqa: E402
-from offset import FIGURES, prepare, signoff_run, trimmed  # noqa: E402
+from offset import FIGURES, prepare, trimmed  # noqa: E402
+from runs import signoff_run  # noqa: E402
 
 # A channel's offset depends on its own devices and its own bias lines, so each
 # sample is one channel of the pair, on the bias with the other channel's lines

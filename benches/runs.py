@@ -45,6 +45,16 @@ class Runner:
         return os.path.join(self.folder, name)
 
 
+def signoff_run():
+    """The runner of a command bench in signoff's run folder, with its header and netlist."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not all([folder, header, netlist]):
+        raise FigureError("run under signoff: SIGNOFF_DIR, _HEADER and _NETLIST are needed")
+    return Runner(os.getcwd(), folder), header, netlist
+
+
 # SOLVED OPERATING POINTS
 def nodesets(listing, skip=None):
     """.nodeset lines for the nodes inside subcircuits from ngspice's `print all` listing.

@@ -183,6 +183,21 @@ No operating point for the pair at setting 0
    same point then converges by dynamic gmin stepping in about 800 iterations,
    6 to 7 s.
 
+Pair matching drifts away from the 25 C trim
+   In 40 samples the trimmed pair met 0.1 dB in 36 and 39 and 0.5 degrees in
+   35 and 34 at ss_cold and ss_hot. Judged at 25 C instead, the samples that
+   miss are within 0.031 dB and 0.19 degrees, and searching every decision on
+   its own AC run gives the same codes, so the trims and the search work. In
+   ss_cold sample 1, Q's gain at x2, x4 and x8 of the second stage falls by
+   0.08 to 0.16 dB from 25 C to -40 C against I's, with the offsets trimmed or
+   not, while the settings with pga2 at x1 do not move. pga2's R_E and R_F
+   switches see 0.23 V of overdrive at ss, -40 C; four times wider, the two
+   ss_cold samples come within 0.065 dB and 0.3 degrees. At ss_hot a phase
+   drift of about 0.5 degrees at 25 MHz is left in sample 13 with either switch
+   size, not traced to one device. The switches belong to the signed-off
+   channel, which this work keeps as it is, so both matching rows stand in
+   signoff/pending with these attempts (runs/iq_attempts.txt).
+
 Layout
 ------
 

@@ -61,6 +61,20 @@ class Nodesets(unittest.TestCase):
             runs.nodesets("/nonexistent/nodes.txt")
 
 
+class SignoffRun(unittest.TestCase):
+    def test_missing_environment_fails(self):
+        saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+        try:
+            os.environ["SIGNOFF_DIR"] = tempfile.gettempdir()
+            with self.assertRaises(FigureError):
+                runs.signoff_run()
+        finally:
+            os.environ.pop("SIGNOFF_DIR", None)
+            for name, value in saved.items():
+                if value is not None:
+                    os.environ[name] = value
+
+
 class SameSample(unittest.TestCase):
     def test_within_tolerance(self):
         offset.same_sample(64.3386, 64.3386, "search")
