@@ -159,12 +159,15 @@ the same 0.3 dB.
 Offset and trim
 ---------------
 
-Before trim the output offset at 30 dB has a sigma of about 76 mV at the slow
+Before trim the output offset at 30 dB has a sigma of about 80 mV at the slow
 corners (200 mismatch samples each, runs/offset200_ss_cold.txt and
 runs/offset200_ss_hot.txt). The search brings every one of those samples within
-20 mV at the corner with the code found at 25 C: the worst is -13.7 mV at
-ss_cold and -17.2 mV at ss_hot, with sigmas of 5.1 and 5.3 mV. The 40-sample
-rows of the table are the specification's.
+20 mV at the corner with the code found at 25 C: the worst is -13.6 mV at
+ss_cold and -17.2 mV at ss_hot, with sigmas of 5.1 and 5.9 mV. One sample at
+ss_cold (68) counts as a miss all the same: its output common mode sits 104 mV
+above VDD/2 at -40 C, at the end of the common-mode loop's range, against a
+spread of 22 mV mean and 15 mV sigma. The 40-sample rows of the table are the
+specification's.
 
 .. image:: offset_trim.png
 
@@ -190,8 +193,8 @@ A code is valid only for the source impedance it was found with. Shorted inputs
 put the first stage's Vgs mismatch across a few ohms and drive the search to a
 rail, and open inputs leave out the offset that the 2 kOhm source converts.
 With the 25 C code held, a 1.6 kOhm source in place of 2 kOhm gives a trimmed
-offset sigma of about 15 mV (worst 42 mV of 200 samples), and a 2.4 kOhm
-source about 10 to 12 mV (worst 35 mV), against 5 mV with the source the code
+offset sigma of 14 to 15 mV (worst 49 mV of 200 samples), and a 2.4 kOhm
+source 9.5 to 13 mV (worst 40 mV), against 5 to 6 mV with the source the code
 was found with (200 samples at each slow corner, runs/offset200_ss_cold.csv
 and runs/offset200_ss_hot.csv). The tester therefore trims with the application's mixer
 connected and quiet:

@@ -198,6 +198,19 @@ Pair matching drifts away from the 25 C trim
    channel, which this work keeps as it is, so both matching rows stand in
    signoff/pending with these attempts (runs/iq_attempts.txt).
 
+One sample of 200 at the edge of the common-mode range
+   The 200-sample offset run at ss_cold, repeated on the circuits of this
+   change (new mismatch draws, since the bias gained devices), found sample 68
+   with its output common mode 104 mV above VDD/2 at -40 C and 88 mV at 25 C,
+   although its code step (3.3 mV) and trimmed offset (3.4 mV) are right. Its
+   cmfb pair's tail sits at 0.14 V against 0.09 V in sample 1, vcmfb at 0.85 V
+   against 0.83 V, and pga2's D3 nodes at 0.22 V: the common-mode loop is at
+   the end of its range, R9's failing case, here at 5.5 sigma of the
+   200-sample spread (mean 22 mV, sigma 15 mV). The bench counts it as
+   a miss, as it should; the 40-sample row does not contain it. Widening the
+   steered range is a change to the channel, left for the work that draws
+   pga2 and cmfb.
+
 Layout
 ------
 

@@ -125,10 +125,12 @@ table of its own below.
        record at ss_hot was empty.
      - medium
      - R9's fix, and an offset bench that finds every operating point and
-       counts a sample with a failed one as a miss. In ``make offset200``
-       every one of 200 samples is linear and within 20 mV at both slow
-       corners: worst -13.7 mV at ss_cold and -17.2 mV at ss_hot, sigma 5.1
-       and 5.3 mV.
+       counts a sample with a failed one as a miss. In ``make offset200`` on
+       the current circuits 199 of 200 samples at ss_cold and 200 of 200 at
+       ss_hot are linear and within 20 mV: worst -13.6 mV and -17.2 mV, sigma
+       5.1 and 5.9 mV. The one miss (ss_cold sample 68) has a right code and
+       3.4 mV of offset, but its output common mode sits 104 mV above VDD/2,
+       at the end of the loop's range (doc/design_notes.rst).
      - trimmed_offset and offset_linear; runs/offset200_ss_cold.txt and
        runs/offset200_ss_hot.txt, failures included; runs/crossed_offset.txt
        (40 samples at fs_cold and at ss_hot with res low, every one linear
