@@ -131,7 +131,7 @@ Gain setting
 
 The curves of this datasheet are drawn by ``make plots`` (doc/plots.py) from
 signoff sim runs of the response, chain and gain benches on the circuits of
-commit 4094919, and from the 200-sample offset runs of
+commit c1eb3fa, and from the 200-sample offset runs of
 runs/offset200_ss_cold.txt and runs/offset200_ss_hot.txt.
 
 Electrical characteristics
