@@ -40,25 +40,27 @@ def gain_steps(values, settings=6, nominal_db=6.0):
     return figures
 
 
-# LOOP GAIN
-def read_columns(path, vectors):
+# WRDATA FILES
+def read_columns(path, columns, least=2):
+    """Rows of floats from a wrdata file of exactly this many columns, at least `least` rows."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 3 * vectors:
-                raise FigureError(f"{path}:{number}: expected {3 * vectors} columns, got {len(fields)}")
+            if len(fields) != columns:
+                raise FigureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError as error:
                 raise FigureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise FigureError(f"{path}: no sweep")
+    if len(rows) < least:
+        raise FigureError(f"{path}: {len(rows)} rows, fewer than {least}")
     return rows
 
 
+# LOOP GAIN
 def loop_gain(a, b, c, d):
     # Middlebrook's combination of the voltage and current return ratios of a
     # Tian probe: a, b are the loop input's voltage and the probe current with
@@ -96,7 +98,7 @@ def loop_margins(paths):
         raise FigureError("no loop data")
     figures = {}
     for path in sorted(paths):
-        rows = read_columns(path, 4)
+        rows = read_columns(path, 12)
         freqs = [row[0] for row in rows]
         gains = []
         for row in rows:
@@ -137,22 +139,8 @@ def thd(times, samples, fundamental, harmonics=5):
 
 
 def read_wave(path):
-    times, samples = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise FigureError(f"{path}:{number}: expected 2 columns, got {len(fields)}")
-            try:
-                times.append(float(fields[0]))
-                samples.append(float(fields[1]))
-            except ValueError as error:
-                raise FigureError(f"{path}:{number}: {error}") from None
-    if len(times) < 16:
-        raise FigureError(f"{path}: too few samples")
-    return times, samples
+    rows = read_columns(path, 2, least=16)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 # PAIR

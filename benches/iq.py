@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from figures import FigureError, need  # noqa: E402
+from figures import FigureError, need, read_columns  # noqa: E402
 from runs import signoff_run  # noqa: E402
 
 SETTINGS = range(6)
@@ -212,22 +212,7 @@ wrdata trimmed_g{setting}.txt gain_db phase_deg
 
 def read_trimmed(path):
     """(frequency, gain dB, phase deg) rows of wrdata's columns for two real vectors."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise FigureError(f"{path}:{number}: expected 4 columns, got {len(fields)}")
-            try:
-                frequency, gain, _, phase = (float(field) for field in fields)
-            except ValueError as error:
-                raise FigureError(f"{path}:{number}: {error}") from None
-            rows.append((frequency, gain, phase))
-    if len(rows) < 2:
-        raise FigureError(f"{path}: no sweep")
-    return rows
+    return [(frequency, gain, phase) for frequency, gain, _, phase in read_columns(path, 4)]
 
 
 def main():

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need, read_values  # noqa: E402
-from runs import Runner as SpiceRunner  # noqa: E402
+from runs import Runner as SpiceRunner, chain_circuit  # noqa: E402
 
 STAGE1_SETTINGS = {"x1": (0, 0), "x2": (1, 0), "x4": (0, 1)}  # sel1_x2, sel1_x4
 STAGE2_SETTINGS = {"x1": (0, 0, 0), "x2": (1, 0, 0), "x4": (0, 1, 0), "x8": (0, 0, 1)}
@@ -262,17 +262,7 @@ def quantizer_deck(root, header, netlist):
 
 
 def search_deck(header, netlist, iin, temp):
-    return f"""VARBIC model: eight-step DC search on the transistors
-.include {header}
-.include {netlist}
-.include circuits/chain.spice
-.include benches/lib/fixture.inc
-.include benches/lib/chain.inc
-.include benches/lib/static.inc
-.include benches/lib/code.inc
-.include benches/lib/gaincode.inc
-vgcode gcode 0 5
-iin inn inp dc {iin}
+    return chain_circuit("VARBIC model: eight-step DC search on the transistors", header, netlist) + f"""iin inn inp dc {iin}
 
 .control
 set num_threads=1

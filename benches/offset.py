@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need  # noqa: E402
-from runs import nodesets, signoff_run  # noqa: E402
+from runs import chain_circuit, nodesets, signoff_run  # noqa: E402
 
 # Every operating point of the chain ends in gmin stepping when it starts from
 # scratch, so Newton's first try is cut short; KLU is faster per step. The chain
@@ -23,18 +23,6 @@ DIGITAL = re.compile(r"\.xbit\d\.(dbar|dtrue)$")
 SAME_SAMPLE_MV = 0.5
 
 STATE = ("code", "neighbour", "direction", "failed_ops", "step_25c_mv", "ocm_25c_mv", "iref_pin_25c_mv")
-
-CIRCUIT = """VARBIC trimmed offset at 30 dB, {part}
-.include {header}
-.include {netlist}
-.include circuits/chain.spice
-.include benches/lib/fixture.inc
-.include benches/lib/chain.inc
-.include benches/lib/static.inc
-.include benches/lib/code.inc
-.include benches/lib/gaincode.inc
-vgcode gcode 0 5
-"""
 
 
 def prepare_deck(circuit):
@@ -135,7 +123,7 @@ FIGURES = ("code", "iref_pin_25c_mv", "iref_pin_mv", "step_25c_mv", "step_mv", "
 
 def main():
     runner, header, netlist = signoff_run()
-    circuit = CIRCUIT.replace("{header}", header).replace("{netlist}", netlist)
+    circuit = chain_circuit("VARBIC trimmed offset at 30 dB, {part}", header, netlist)
     first = prepare(runner, circuit)
     held = trimmed(runner, circuit, first)
     print(f"pretrim_mv = {need(first, 'pretrim_mv'):.6g}")

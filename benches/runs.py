@@ -55,6 +55,22 @@ def signoff_run():
     return Runner(os.getcwd(), folder), header, netlist
 
 
+# THE CHANNEL'S DC BENCHES
+def chain_circuit(title, header, netlist):
+    """The title line, then the channel with the DC fixture and the code and gain-code sources."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include circuits/chain.spice
+.include benches/lib/fixture.inc
+.include benches/lib/chain.inc
+.include benches/lib/static.inc
+.include benches/lib/code.inc
+.include benches/lib/gaincode.inc
+vgcode gcode 0 5
+"""
+
+
 # SOLVED OPERATING POINTS
 def nodesets(listing, skip=None):
     """.nodeset lines for the nodes inside subcircuits from ngspice's `print all` listing.
