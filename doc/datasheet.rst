@@ -227,8 +227,8 @@ pins up through R_F before the input sinks have their current. The mixer's
 outputs must stand this excursion. The chain bench (en at 0.2 us, trim at
 3 us, the whole chain with the logic in d_cosim) prints the highest voltage of
 either input pin and either output between en and the trim; in the CI run of
-commit 96fee16, on the extracted first stage (the circuits have not changed
-since):
+commit e7f00c5, on the extracted first stage (the same to two decimals as in
+the run of commit 96fee16, before the first stage's input level rose):
 
 .. list-table::
    :header-rows: 1
@@ -485,4 +485,56 @@ bench (.noise about the idle operating point, so an estimate) gives Q's
 input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out:
 65.9 nA with R_T at its highest (code 0) and 61.5 nA at its lowest (code 63) at
 tt, 72.4 and 66.2 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
-the trim costs 0.2 to 1.0 dB.
+the trim costs 0.2 to 1.0 dB (both from the CI run of commit e7f00c5).
+
+Other figures of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run of commit e7f00c5 (signoff/pair.toml, the five corners, each
+channel with its trims at both ends of their codes, the first stage extracted
+and the other blocks from their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - deviation of a 6 dB gain step from 6 dB
+     - at most 0.3 dB
+     - 0.073 dB
+     - ff_hot
+   * - -3 dB bandwidth at 30 dB, either channel
+     - at least 25 MHz
+     - 32.45 MHz
+     - ss_hot (43.85 MHz at tt)
+   * - THD at 0.4 Vppd output, 2 MHz, 30 dB
+     - at most -40 dBc
+     - -68.3 dBc
+     - ss_cold
+   * - phase margin, first stage's loops
+     - at least 45 degrees
+     - 50.6 degrees
+     - ff_hot
+   * - phase margin, second stage's loops, phase trim at its top
+     - at least 45 degrees
+     - 64.0 degrees
+     - ss_hot
+   * - phase margin, output common-mode loop, phase trim at its top
+     - at least 55 degrees
+     - 68.3 degrees
+     - ff_cold
+   * - supply power, both channels, one bias
+     - at most 12 mW
+     - 9.37 mW
+     - tt
+   * - whole pair in d_cosim: cycles, I and Q offset after trim
+     - 40 cycles, 20 mV
+     - 37 cycles, 2.7 and 3.7 mV
+     - all five corners
+
+One channel alone draws 4.73 mW in the same run.
+Crosstalk from I to Q through the shared bias, with I driven and Q quiet, is at
+the AC run's numerical floor (-298 dB) with ideal supplies; coupling through
+the supply and substrate is not modelled.

@@ -393,6 +393,22 @@ The pair's trims searched one decision at a time
    sample at 25 C came out within 0.002 dB and 0.06 degrees at 10 MHz
    (ss_cold sample 1).
 
+The whole pair timed out in CI
+   The first CI run with the pair failed (exit 2 after 2080 s); the part of
+   its output that was kept shows only the channel's configuration passing.
+   Run alone on a clean clone, signoff/pair.toml ended SIGNOFF OPEN with its
+   two pending rows, and its whole-pair runs in d_cosim took 5 to 5.5 minutes
+   each, started last. In CI the three configurations share 8 cores, and in
+   the next full run those five runs took 13 to 15.4 minutes, against the 15
+   minutes the configuration gave them: the time-out is the cause as far as
+   these runs show. Those runs and the matching samples now have signoff's
+   30 minutes, and the pair's configuration lists its longest benches first,
+   so that they start at once instead of on cores the channel's runs hold.
+   One op of the pair takes 1,000 to 1,200 Newton iterations (10 to 12 s);
+   on one of them, other dynamic gmin factors and skipping the first Newton
+   pass were at most 15 % faster with the same answer, source stepping failed,
+   and the transient operating point gave a different answer.
+
 Model and logic
 ---------------
 

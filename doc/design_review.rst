@@ -182,8 +182,10 @@ table of its own below.
        operating point from scratch once at each temperature and starts the
        search and the held checks from those solutions (nodesets), three times
        faster a sample with the same figures. The pair's mismatch benches run
-       fewer samples in CI than in their records (``make pair40``).
-     - CI's own time, stated in the README.
+       fewer samples in CI than in their records (``make pair40``), and
+       signoff starts the pair's longest runs first.
+     - ``.ci/run`` of commit e7f00c5 on a fresh clone: 38 minutes (2289 s)
+       on 8 cores with the pair, stated in the README.
 
 Crossed corners
 ---------------

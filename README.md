@@ -87,37 +87,58 @@ control logic runs in ngspice through d_cosim as the single channel's does.
 
 ## Results
 
-The table is signoff's spec table (build/signoff/varbic/spec/table.md) from
-`make signoff` of commit 4094919 on a clean clone on 2026-12-20, 23 minutes on
-8 cores, which ended SIGNOFF PASS for both configurations with every planted
-fault caught. Worst is the worst over the row's corners (or over the samples,
-for the mismatch rows); Least and Greatest span them. Every bench of the chain
-simulates the pga1 netlist extracted from the current layout and the other five
-blocks from their schematics, so signoff labels those figures "on the
-schematic". The model's row compares the model's code with the transistors'
-search; the logic and flow rows come from Icarus and the OpenROAD flow. The same
-run signed off signoff/pga1.toml: DRC clean, LVS matched, and pga1's own gain
-steps on the extracted netlist. doc/datasheet.rst gives the same figures at each
-corner.
+The tables are signoff's spec tables (build/signoff/NAME/spec/table.md) from
+`.ci/run` of commit e7f00c5 on a fresh clone with an empty HOME on 2026-12-21.
+That run took 38 minutes on 8 cores (2289 s, the three configurations side by
+side) and ended SIGNOFF PASS for signoff/varbic.toml and signoff/pga1.toml and
+SIGNOFF OPEN for signoff/pair.toml, whose only open rows are the two matching
+rows of signoff/pending; every planted fault was caught. Worst is the worst
+over the row's corners (or over the samples, for the mismatch rows); Least and
+Greatest span them. Every bench simulates the pga1 netlist extracted from the
+current layout and the other blocks from their schematics, so signoff labels
+those figures "on the schematic". doc/datasheet.rst gives the channel's figures
+at each corner.
+
+### The channel
+
+The model's row compares the model's code with the transistors' search; the
+logic and flow rows come from Icarus and the OpenROAD flow. signoff/pga1.toml
+passed in the same run: DRC clean, LVS matched, and pga1's own gain steps on the
+extracted netlist. Against the table of the previous release (commit 4094919),
+the first stage's higher input level (doc/design_review.rst, R14) took the
+worst gain step from 0.131 to 0.073 dB and pga1's least phase margin from 54.2
+to 58.4 degrees, the bandwidth from 32.7 to 32.6 MHz at ss_hot and from 44.3 to
+44.0 MHz at tt, and the DAC's worst carry step, measured into that input level,
+from 0.00057 to 0.00038 LSB. The mismatch rows draw new samples, since the bias
+gained the pair's devices: the offset's sigma before trim went from 68.7 to
+73.2 mV over 40 samples, about one standard error of that estimate, and the two
+source-impedance rows from 13.6 and 8.6 mV to 13.9 and 10.1 mV. The other rows
+moved by at most 0.11 mV, 0.07 degrees, 0.01 dB, 1.2 uW and 0.03 nA. The
+bias's second set of lines alone, left open in the channel, was compared with
+the bias before it on commit 00bacbb (`signoff sim` of the gain, bandwidth,
+power and thd benches at tt, ss_hot and ff_hot, schematic, everything else the
+same): the same gain steps and bandwidth to the printed digits, 0.7 uW less
+power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
+-71.7 dBc.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst deviation of a 6 dB gain step from 6 dB, first stage extracted | at most 0.3 | 0.13053 | dB | ff_hot | 0.0115 | 0.13053 | met on the schematic |
-| -3 dB bandwidth at 30 dB, first stage extracted | at least 25 | 32.73 | MHz | ss_hot | 32.73 | 38.805 | met on the schematic |
-| -3 dB bandwidth at 30 dB at typical, first stage extracted | at least 40 | 44.273 | MHz | tt | 44.273 | 44.273 | met on the schematic (stretch) |
-| Absolute gain at the 30 dB setting, reported only | no limit | 30.053 | dB | tt | 28.583 | 31.504 | measured on the schematic (stretch) |
+| Worst deviation of a 6 dB gain step from 6 dB, first stage extracted | at most 0.3 | 0.0727 | dB | ff_hot | 0.01364 | 0.0727 | met on the schematic |
+| -3 dB bandwidth at 30 dB, first stage extracted | at least 25 | 32.569 | MHz | ss_hot | 32.569 | 38.842 | met on the schematic |
+| -3 dB bandwidth at 30 dB at typical, first stage extracted | at least 40 | 44 | MHz | tt | 44 | 44 | met on the schematic (stretch) |
+| Absolute gain at the 30 dB setting, reported only | no limit | 30.045 | dB | tt | 28.575 | 31.485 | measured on the schematic (stretch) |
 | Bounding box of the drawn first stage, reported only | no limit | 32182 | um2 | the bounding box of pga1 | 32182 | 32182 | measured (stretch) |
 | Share of samples whose trimmed output offset at 30 dB is at most 20 mV (38 of 40), code found at 25 C by an eight-step DC search | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
-| Standard deviation of the output offset at 30 dB before trim, reported only | no limit | 68.685 | mV | ss_cold, sigma of 40 samples | 68.685 | 68.878 | measured on the schematic (stretch) |
+| Standard deviation of the output offset at 30 dB before trim, reported only | no limit | 73.245 | mV | ss_cold, sigma of 40 samples | 73.245 | 74.287 | measured on the schematic (stretch) |
 | Clock cycles from trim start to done, whole circuit with the logic in d_cosim, typical | at most 40 | 37 | cycles | tt | 37 | 37 | met on the schematic |
 | Clock cycles from trim start to done, whole circuit with the logic in d_cosim | at most 40 | 37 | cycles | tt | 37 | 37 | met on the schematic |
-| Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim, typical | at most 20 | 1.0816 | mV | tt | 1.0816 | 1.0816 | met on the schematic |
-| Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim | at most 20 | 2.9374 | mV | ss_cold | 0.67823 | 2.9374 | met on the schematic |
-| THD at 0.4 Vppd output, 2 MHz, 30 dB | at most -40 | -68.588 | dBc | ss_cold | -69.497 | -68.588 | met on the schematic |
-| Supply power, enabled, at the gain setting that draws most | at most 6 | 4.7331 | mW | tt | 4.7331 | 4.7331 | met on the schematic |
-| Phase margin of the output common-mode loop, worst gain setting | at least 55 | 67.642 | deg | ff_cold | 67.642 | 77.379 | met on the schematic |
-| Phase margin of the first stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 54.153 | deg | ff_hot | 54.153 | 83.791 | met on the schematic |
-| Phase margin of the second stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 63.219 | deg | ss_hot | 63.219 | 66.739 | met on the schematic |
+| Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim, typical | at most 20 | 1.0804 | mV | tt | 1.0804 | 1.0804 | met on the schematic |
+| Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim | at most 20 | 2.9355 | mV | ss_cold | 0.67635 | 2.9355 | met on the schematic |
+| THD at 0.4 Vppd output, 2 MHz, 30 dB | at most -40 | -68.582 | dBc | ss_cold | -69.434 | -68.582 | met on the schematic |
+| Supply power, enabled, at the gain setting that draws most | at most 6 | 4.7319 | mW | tt | 4.7319 | 4.7319 | met on the schematic |
+| Phase margin of the output common-mode loop, worst gain setting | at least 55 | 67.577 | deg | ff_cold | 67.577 | 77.294 | met on the schematic |
+| Phase margin of the first stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 58.432 | deg | ff_hot | 58.432 | 83.597 | met on the schematic |
+| Phase margin of the second stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 63.218 | deg | ss_hot | 63.218 | 66.726 | met on the schematic |
 | Real-number model's trim code against the transistor-level code | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -125,14 +146,64 @@ corner.
 | Worst hold slack at the slow and fast corners, 5% derate, routed | at least 0 | 0.1292 | ns | tt | 0.1292 | 0.1292 | met |
 | Routing and antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Input-referred offset of the clocked quantizer after auto-zero, each mismatch sample; half a code of the offset budget | at most 1.6 | 0.59375 | mV | ss_cold sample 2 | 0.03125 | 0.59375 | met on the schematic |
-| Worst step of the trim DAC at a major carry, less one LSB of its own range, from the DAC alone into the first stage's input levels | at most 0.5 | 0.00056637 | LSB | ss_hot | 0.00014342 | 0.00056637 | met on the schematic |
-| Standard deviation of the output offset at 30 dB with the 25 C code held and a 1.6 kOhm source in place of 2 kOhm, reported only | no limit | 13.557 | mV | ss_cold, sigma of 40 samples | 12.856 | 13.557 | measured on the schematic (stretch) |
-| Standard deviation of the output offset at 30 dB with the 25 C code held and a 2.4 kOhm source in place of 2 kOhm, reported only | no limit | 8.5594 | mV | ss_cold, sigma of 40 samples | 8.5594 | 10.495 | measured on the schematic (stretch) |
-| Input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out; an estimate from .noise with the quantizer idle, reported only | no limit | 60.32 | nA | tt | 56.128 | 64.686 | measured on the schematic (stretch) |
+| Worst step of the trim DAC at a major carry, less one LSB of its own range, from the DAC alone into the first stage's input levels | at most 0.5 | 0.00037956 | LSB | ss_cold | 0.00020841 | 0.00037956 | met on the schematic |
+| Standard deviation of the output offset at 30 dB with the 25 C code held and a 1.6 kOhm source in place of 2 kOhm, reported only | no limit | 13.85 | mV | ss_cold, sigma of 40 samples | 13.85 | 14.476 | measured on the schematic (stretch) |
+| Standard deviation of the output offset at 30 dB with the 25 C code held and a 2.4 kOhm source in place of 2 kOhm, reported only | no limit | 10.084 | mV | ss_cold, sigma of 40 samples | 10.084 | 11.55 | measured on the schematic (stretch) |
+| Input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out; an estimate from .noise with the quantizer idle, reported only | no limit | 60.29 | nA | tt | 56.065 | 64.546 | measured on the schematic (stretch) |
 | Every sample of the trimmed-offset run is a working amplifier at 25 C and at the corner: a code step of 0.5 to 2 times 3.16 mV and the output common mode within 100 mV of VDD/2 | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
 | After trim the written-back neighbouring code moves Vod by 0.5 to 2 times 3.16 mV and the output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Furthest that a node of the DAC goes below vss or above vdd between en and the trim | at most 300 | 233.71 | mV | ss_cold | 74.224 | 233.71 | met on the schematic |
-| Output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.705 | mV | ss_cold | -2.8891 | 19.705 | met on the schematic |
+| Output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.597 | mV | ss_cold | -4.4829 | 19.597 | met on the schematic |
+
+### The I/Q pair
+
+In this run the gain matching row misses at ss_cold and the phase matching row
+at both slow corners, one sample of 8 each time; their 40-sample records
+(`make pair40`) and the three attempts are in signoff/pending. The crosstalk
+row is the numerical floor of an AC run through the shared bias with ideal
+supplies.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Clock cycles from trim start to done, both channels searching in step, whole pair with the logic in d_cosim | at most 40 | 37 | cycles | tt | 37 | 37 | met on the schematic |
+| The table written through its port gives the 30 dB entry's gain and phase codes through the search and the entry of g = 2 after it | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| I channel's output offset at 30 dB after the pair's own trim, with 1.5 uA DC at its input | at most 20 | 2.7375 | mV | ff_hot | 0.83387 | 2.7375 | met on the schematic |
+| Q channel's output offset at 30 dB after the pair's own trim, with -1.0 uA DC at its input | at most 20 | 3.7073 | mV | ss_hot | 0.12788 | 3.7073 | met on the schematic |
+| I channel's output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.591 | mV | ss_cold | -4.4911 | 19.591 | met on the schematic |
+| Q channel's output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.592 | mV | ss_cold | -4.5556 | 19.592 | met on the schematic |
+| After trim the neighbouring code written back to I moves its Vod by 0.5 to 2 times 3.16 mV and its output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| After trim the neighbouring code written back to Q moves its Vod by 0.5 to 2 times 3.16 mV and its output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Share of samples whose gain mismatch after trim is at most 0.1 dB from 1 to 25 MHz at every setting, trims found at 25 C and in range | at least 0.95 | 0.875 |  | ss_cold, mean of 8 samples | 0.875 | 1 | missed on the schematic |
+| Share of samples whose phase mismatch after trim is at most 0.5 degrees from 1 to 25 MHz at every setting, trims found at 25 C and in range | at least 0.95 | 0.875 |  | ss_cold, mean of 8 samples | 0.875 | 0.875 | missed on the schematic |
+| Every sample of the matching run has both channels working, its codes off the ends and its trims moving by 0.5 to 2 times their nominal size | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
+| Standard deviation of the gain mismatch before trim at 30 dB, 1 MHz, 25 C, reported only | no limit | 0.14292 | dB | ss_cold, sigma of 8 samples | 0.14292 | 0.14292 | measured on the schematic (stretch) |
+| Standard deviation of the phase mismatch before trim at 30 dB, 10 MHz, 25 C, reported only | no limit | 0.18915 | deg | ss_cold, sigma of 8 samples | 0.18915 | 0.18915 | measured on the schematic (stretch) |
+| Image rejection after trim, each sample's worst from 1 to 25 MHz over the settings, reported only | no limit | 41.349 | dB | ss_cold sample 1 | 41.349 | 59.223 | measured on the schematic (stretch) |
+| Share of samples whose trimmed output offset at 30 dB is at most 20 mV with the gain code at 0 and at 63, each code found at 25 C by an eight-step DC search with that gain code in place | at least 0.95 | 1 |  | ss_cold, mean of 10 samples | 1 | 1 | met on the schematic |
+| Every sample of the pair's offset run is a working amplifier at both gain codes, at 25 C and at the corner | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
+| Largest step of the gain trim pair, Q at a code and I at its complement, from the two trims alone into the first stage's input level | at most 0.05 | 0.038517 | dB | ss_hot | 0.025718 | 0.038517 | met on the schematic |
+| Smallest step of the gain trim pair; positive, so the six-decision search is monotonic | at least 0.005 | 0.016694 | dB | ff_cold | 0.016694 | 0.024531 | met on the schematic |
+| Largest series resistance of a gain trim lead at any code, which sets its noise cost | at most 150 | 146.4 | Ohm | ss_hot | 93.733 | 146.4 | met on the schematic |
+| Range of Q against I either side of balance, from the gain trim pair; four times the pre-trim mismatch's sigma of 0.14 dB | at least 0.56 | 0.60902 | dB | ff_cold | 0.60902 | 0.89178 | met on the schematic |
+| Largest step of the phase trim pair at 10 MHz on the channel's output load | at most 0.12 | 0.098704 | deg | ss_hot | 0.047534 | 0.098704 | met on the schematic |
+| Smallest step of the phase trim pair at 10 MHz; positive, so the five-decision search is monotonic | at least 0.02 | 0.047532 | deg | ff_cold | 0.047532 | 0.098683 | met on the schematic |
+| Range of Q against I either side of balance at 10 MHz, from the phase trim pair | at least 0.6 | 0.73676 | deg | ff_cold | 0.73676 | 1.5298 | met on the schematic |
+| Worst deviation of a 6 dB gain step from 6 dB, each channel with the trims at both ends, first stage extracted | at most 0.3 | 0.0727 | dB | ff_hot | 0.01379 | 0.0727 | met on the schematic |
+| Absolute gain of I at the 30 dB setting, gain and phase codes at 0 (I's trims at their highest), reported only | no limit | 29.848 | dB | tt | 28.414 | 31.232 | measured on the schematic (stretch) |
+| Absolute gain of I at the 30 dB setting, gain and phase codes at 63 and 31 (I's trims at their lowest), reported only | no limit | 29.112 | dB | tt | 27.804 | 30.301 | measured on the schematic (stretch) |
+| Absolute gain of Q at the 30 dB setting, gain and phase codes at 0 (Q's trims at their lowest), reported only | no limit | 29.112 | dB | tt | 27.804 | 30.301 | measured on the schematic (stretch) |
+| Absolute gain of Q at the 30 dB setting, gain and phase codes at 63 and 31 (Q's trims at their highest), reported only | no limit | 29.848 | dB | tt | 28.414 | 31.232 | measured on the schematic (stretch) |
+| Lowest -3 dB bandwidth at 30 dB of either channel with the trims at both ends, first stage extracted | at least 25 | 32.45 | MHz | ss_hot | 32.45 | 38.133 | met on the schematic |
+| Lowest -3 dB bandwidth at 30 dB of either channel with the trims at both ends, typical | at least 40 | 43.852 | MHz | tt | 43.852 | 43.852 | met on the schematic (stretch) |
+| Worst THD of either channel at 0.4 Vppd output, 2 MHz, 30 dB, with the trims at both ends | at most -40 | -68.28 | dBc | ss_cold | -69.443 | -68.28 | met on the schematic |
+| Phase margin of the first stage's loops in the pair, differential and common mode, worst setting and trim end | at least 45 | 50.645 | deg | ff_hot | 50.645 | 74.888 | met on the schematic |
+| Phase margin of the second stage's loops in the pair, differential and common mode, worst setting, phase trim at its top end | at least 45 | 63.952 | deg | ss_hot | 63.952 | 67.225 | met on the schematic |
+| Phase margin of the output common-mode loop in the pair, worst setting, phase trim at its top end | at least 55 | 68.301 | deg | ff_cold | 68.301 | 79.453 | met on the schematic |
+| Supply power of the pair, enabled, at the gain setting that draws most | at most 12 | 9.3714 | mW | tt | 9.3714 | 9.3714 | met on the schematic |
+| Q's output over I's at 2 MHz, 30 dB, I driven and Q quiet; small-signal, through the shared bias alone, reported only | no limit | -298.52 | dB | tt | -298.52 | -298.52 | measured on the schematic (stretch) |
+| Input-referred noise current of Q at 30 dB, 10 kHz to 25 MHz, source noise left out, gain code 0 (R_T at its highest); .noise estimate, reported only | no limit | 65.938 | nA | tt | 65.938 | 72.378 | measured on the schematic (stretch) |
+| Input-referred noise current of Q at 30 dB, 10 kHz to 25 MHz, source noise left out, gain code 63 (R_T at its lowest); .noise estimate, reported only | no limit | 61.46 | nA | tt | 61.46 | 66.148 | measured on the schematic (stretch) |
+| Input-referred noise at gain code 0 over code 63, the cost of the gain trim's R_T, reported only | no limit | 0.61092 | dB | tt | 0.61092 | 0.78177 | measured on the schematic (stretch) |
 
 ## Commands
 
@@ -145,6 +216,12 @@ smoke deck), then `signoff run` on every configuration in signoff/.
 
 The pair's configuration, signoff/pair.toml, carries its own rows (kind models,
 the channel's five corners). `make test` runs it beside the channel's two.
+
+CI's time: `.ci/run` of commit e7f00c5 took 38 minutes (2289 s) on 8 cores,
+within the 40 that it aims at. The three configurations share the cores; the
+pair's matching samples, its whole-pair run in d_cosim and the channel's offset
+samples take most of it. Each mismatch bench runs fewer samples in CI than in
+its record (`make offset200`, `make pair40`).
 
 `make layout` writes build/gds/pga1.gds, which is never committed;
 signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
