@@ -164,8 +164,11 @@ First stage's x1 setting 0.15 dB high at ff_hot
    gain of the stage; x1 gains most, so step 1 was 5.87 dB. The replica
    resistor that sets the input level went from 49 to 56 um, which raises X1
    and S2 by 14 % at every corner (0.38 V at tt, 0.45 V at ss_hot): step 1 at
-   ff_hot is 5.96 dB and the headroom run's least margin rose from 15 mV
-   (pga1's S2 cascode, ss_hot) to 56 mV (pga2's sources).
+   ff_hot is 5.96 dB. The headroom bench's least margin at ss_hot rose from
+   15 mV (pga1's S2 cascode) to 56 mV (pga2's sources), in two runs of
+   ``signoff sim signoff/varbic.toml headroom --corner ss_hot --schematic``
+   on commit a7ceff0 with the old and the new resistor; at ss_cold it rose
+   from 52 to 65 mV (runs/headroom.txt and its version before the change).
 
 Gain trim at its 150 Ohm limit once X1 rose
    With X1 at 0.45 V the gain trim's switches lost gate drive, and R_T at code
@@ -393,21 +396,26 @@ The pair's trims searched one decision at a time
    sample at 25 C came out within 0.002 dB and 0.06 degrees at 10 MHz
    (ss_cold sample 1).
 
-The whole pair timed out in CI
+The whole pair timed out in CI, then the chain bench
    The first CI run with the pair failed (exit 2 after 2080 s); the part of
    its output that was kept shows only the channel's configuration passing.
    Run alone on a clean clone, signoff/pair.toml ended SIGNOFF OPEN with its
    two pending rows, and its whole-pair runs in d_cosim took 5 to 5.5 minutes
-   each, started last. In CI the three configurations share 8 cores, and in
-   the next full run those five runs took 13 to 15.4 minutes, against the 15
-   minutes the configuration gave them: the time-out is the cause as far as
-   these runs show. Those runs and the matching samples now have signoff's
-   30 minutes, and the pair's configuration lists its longest benches first,
-   so that they start at once instead of on cores the channel's runs hold.
-   One op of the pair takes 1,000 to 1,200 Newton iterations (10 to 12 s);
-   on one of them, other dynamic gmin factors and skipping the first Newton
-   pass were at most 15 % faster with the same answer, source stepping failed,
-   and the transient operating point gave a different answer.
+   each. In CI the three configurations ran side by side, each with signoff's
+   default of as many runs as cores, so 24 runs shared 8 cores: in the next
+   full run the whole-pair runs took 13 to 15.4 minutes against their 15, and
+   with them started first and given 30 minutes, the run after that lost the
+   channel's chain bench at ff_cold to its 10-minute time-out (the other
+   corners took 9.2 to 9.5 minutes; 2.8 to 3.2 on cores of their own). The
+   cause is the sharing, not the benches. Each configuration now runs on its
+   own share of the cores (``make signoff``: -j 5 for the pair, 4 for the
+   channel, 1 for pga1), which made the whole 6 minutes shorter as well, and
+   the pair's time-outs are back at 15 and 10 minutes. The pair's
+   configuration still lists its longest benches first. One operating point
+   of the pair takes 1,000 to 1,200 Newton iterations (10 to 12 s); on one of
+   them, other dynamic gmin factors and skipping the first Newton pass were at
+   most 15 % faster with the same answer, source stepping failed, and the
+   transient operating point gave a different answer.
 
 Model and logic
 ---------------
