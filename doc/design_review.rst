@@ -182,9 +182,11 @@ table of its own below.
        operating point from scratch once at each temperature and starts the
        search and the held checks from those solutions (nodesets), three times
        faster a sample with the same figures. The pair's mismatch benches run
-       fewer samples in CI than in their records (``make pair40``), and
-       signoff starts the pair's longest runs first.
-     - ``.ci/run`` of commit e7f00c5 on a fresh clone: 38 minutes (2289 s)
+       fewer samples in CI than in their records (``make pair40``),
+       signoff starts the pair's longest runs first, and each configuration
+       runs on its own share of the cores (38 minutes with all three at
+       -j 8, 32 at 4 and 4).
+     - ``.ci/run`` of commit b42e35e on a fresh clone: 32 minutes (1932 s)
        on 8 cores with the pair, stated in the README.
 
 Crossed corners

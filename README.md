@@ -88,11 +88,12 @@ control logic runs in ngspice through d_cosim as the single channel's does.
 ## Results
 
 The tables are signoff's spec tables (build/signoff/NAME/spec/table.md) from
-`.ci/run` of commit e7f00c5 on a fresh clone with an empty HOME on 2026-12-21.
-That run took 38 minutes on 8 cores (2289 s, the three configurations side by
-side) and ended SIGNOFF PASS for signoff/varbic.toml and signoff/pga1.toml and
-SIGNOFF OPEN for signoff/pair.toml, whose only open rows are the two matching
-rows of signoff/pending; every planted fault was caught. Worst is the worst
+`.ci/run` of commit b42e35e on a fresh clone with an empty HOME on 2026-12-21
+(the CI run of e7f00c5, with the same circuits and benches, gave the same
+tables). That run took 32 minutes on 8 cores (1932 s) and ended SIGNOFF PASS
+for signoff/varbic.toml and signoff/pga1.toml and SIGNOFF OPEN for
+signoff/pair.toml, whose only open rows are the two matching rows of
+signoff/pending; every planted fault was caught. Worst is the worst
 over the row's corners (or over the samples, for the mismatch rows); Least and
 Greatest span them. Every bench simulates the pga1 netlist extracted from the
 current layout and the other blocks from their schematics, so signoff labels
@@ -217,11 +218,15 @@ smoke deck), then `signoff run` on every configuration in signoff/.
 The pair's configuration, signoff/pair.toml, carries its own rows (kind models,
 the channel's five corners). `make test` runs it beside the channel's two.
 
-CI's time: `.ci/run` of commit e7f00c5 took 38 minutes (2289 s) on 8 cores,
-within the 40 that it aims at. The three configurations share the cores; the
-pair's matching samples, its whole-pair run in d_cosim and the channel's offset
-samples take most of it. Each mismatch bench runs fewer samples in CI than in
-its record (`make offset200`, `make pair40`).
+CI's time: the three configurations run side by side, each on its own share of
+the 8 cores (`make signoff`: 5 for the pair, 4 for the channel, 1 for pga1), so
+that no run waits for a core and the benches' time-outs hold. `.ci/run` of
+commit b42e35e took 32 minutes (1932 s) on 8 cores, within the 40 that it
+aims at; with every configuration at -j 8 it took 38. The pair's work is 126 CPU minutes and the channel's 107
+(`make signoff` with 4 cores each, 32 minutes); the pair's matching samples,
+its whole-pair runs in d_cosim and the channel's offset samples take most of
+it. Each mismatch bench runs fewer samples in CI than in its record
+(`make offset200`, `make pair40`).
 
 `make layout` writes build/gds/pga1.gds, which is never committed;
 signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
