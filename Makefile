@@ -75,17 +75,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS_pair ?= 5
 SIGNOFF_JOBS_varbic ?= 4
 SIGNOFF_JOBS_pga1 ?= 1
+# config:jobs for each configuration; one without a share stops make before any starts
+SHARES = $(foreach config,$(CONFIGS),$(config):$(or $(SIGNOFF_JOBS_$(basename $(notdir $(config)))),$(error no share of the cores for $(config))))
 
 signoff: cosim layout
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
+	@for share in $(SHARES); do \
+	  config=$${share%:*}; jobs=$${share##*:}; \
 	  name=$$(basename $$config .toml); \
-	  case $$name in \
-	    pair) jobs=$(SIGNOFF_JOBS_pair) ;; \
-	    varbic) jobs=$(SIGNOFF_JOBS_varbic) ;; \
-	    pga1) jobs=$(SIGNOFF_JOBS_pga1) ;; \
-	    *) echo "error: no share of the cores for $$config" >&2; exit 1 ;; \
-	  esac; \
 	  ( $(SIGNOFF) run $$config -j $$jobs > build/logs/signoff-$$name.log 2>&1; \
 	    echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait

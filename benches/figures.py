@@ -98,7 +98,7 @@ def loop_margins(paths):
         raise FigureError("no loop data")
     figures = {}
     for path in sorted(paths):
-        rows = read_columns(path, 12)
+        rows = read_columns(path, 12)  # four complex vectors, each frequency, real, imaginary
         freqs = [row[0] for row in rows]
         gains = []
         for row in rows:
