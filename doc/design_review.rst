@@ -186,8 +186,9 @@ table of its own below.
        signoff starts the pair's longest runs first, and each configuration
        runs on its own share of the cores (38 minutes with all three at
        -j 8, 32 at 4 and 4).
-     - ``.ci/run`` of commit b42e35e on a fresh clone: 32 minutes (1932 s)
-       on 8 cores with the pair, stated in the README.
+     - ``.ci/run`` on a fresh clone with the pair, 8 cores: 32 minutes
+       (1932 s) for commit b42e35e and 26 minutes (1587 s) for a2417ba,
+       stated in the README.
 
 Crossed corners
 ---------------

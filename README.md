@@ -89,8 +89,8 @@ control logic runs in ngspice through d_cosim as the single channel's does.
 
 The tables are signoff's spec tables (build/signoff/NAME/spec/table.md) from
 `.ci/run` of commit b42e35e on a fresh clone with an empty HOME on 2026-12-21
-(the CI run of e7f00c5, with the same circuits and benches, gave the same
-tables). That run took 32 minutes on 8 cores (1932 s) and ended SIGNOFF PASS
+(the CI runs of e7f00c5 and a2417ba, with the same circuits and benches, gave
+the same tables). That run took 32 minutes on 8 cores (1932 s) and ended SIGNOFF PASS
 for signoff/varbic.toml and signoff/pga1.toml and SIGNOFF OPEN for
 signoff/pair.toml, whose only open rows are the two matching rows of
 signoff/pending; every planted fault was caught. Worst is the worst
@@ -221,8 +221,9 @@ the channel's five corners). `make test` runs it beside the channel's two.
 CI's time: the three configurations run side by side, each on its own share of
 the 8 cores (`make signoff`: 5 for the pair, 4 for the channel, 1 for pga1), so
 that no run waits for a core and the benches' time-outs hold. `.ci/run` of
-commit b42e35e took 32 minutes (1932 s) on 8 cores, within the 40 that it
-aims at; with every configuration at -j 8 it took 38. The pair's work is 126 CPU minutes and the channel's 107
+commit b42e35e took 32 minutes (1932 s) and of commit a2417ba, whose Makefile
+builds the same shares another way, 26 minutes (1587 s) on 8 cores, within the
+40 that CI aims at; with every configuration at -j 8 it took 38. The pair's work is 126 CPU minutes and the channel's 107
 (`make signoff` with 4 cores each, 32 minutes); the pair's matching samples,
 its whole-pair runs in d_cosim and the channel's offset samples take most of
 it. Each mismatch bench runs fewer samples in CI than in its record
