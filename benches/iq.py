@@ -107,13 +107,14 @@ def in_range(codes, gain_span_db, phase_step_deg):
 
 # DECKS
 def measure(label, setting, gain, phase):
-    """One AC run at 1 and 10 MHz with the codes given: Q against I, each channel's own gain and its
-    output common mode from the run's operating point."""
+    """One AC run from 1 to 25 MHz with the codes given: Q against I at 1 and 10 MHz, each channel's
+    own gain and its output common mode from the run's operating point, and the curve of Q against
+    I for the datasheet."""
     return f"""
 alter vgcode dc={setting}
 alter vgtcode dc={gain}
 alter vptcode dc={phase}
-ac lin 10 1e6 10e6
+ac lin 25 1e6 25e6
 let vod_q = v(outp_q)-v(outn_q)
 let vod_i = v(outp_i)-v(outn_i)
 let ratio = vod_q/vod_i
@@ -126,6 +127,8 @@ echo "gain_{label}_db = $&gain_db"
 echo "phase_{label}_deg = $&phase10_deg"
 echo "own_q_{label}_db = $&own_q_db"
 echo "own_i_{label}_db = $&own_i_db"
+let curve_db = db(ratio)
+wrdata curve_{label}.txt curve_db phase_deg
 let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
 let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
 echo "ocm_q_{label}_mv = $&ocm_q_mv"
