@@ -35,7 +35,7 @@ vgcode gcode 0 5
 * the same current into both channels, in phase
 iin_i inn_i inp_i dc 0 ac 1
 iin_q inn_q inp_q dc 0 ac 1
-"""
+{imbalance}"""
 
 
 # GAIN TRIM CODE TO RESISTANCE
@@ -140,7 +140,7 @@ set runs = "$&runs"
 
 def trim_deck(header, netlist):
     """At 25 C: the pair before trim at every setting, and the trims' own sizes at 30 dB."""
-    lines = [CIRCUIT.format(part="before trim at 25 C", header=header, netlist=netlist),
+    lines = [CIRCUIT.format(part="before trim at 25 C", header=header, netlist=netlist, imbalance=""),
              f".control\n{OPTIONS}\noption temp=25\nset runs = 1\n"]
     for setting in SETTINGS:
         lines.append(measure(f"pre_g{setting}", setting, GAIN_MID, PHASE_MID))
@@ -151,11 +151,16 @@ def trim_deck(header, netlist):
     return "".join(lines)
 
 
-def search_deck(header, netlist):
-    """At 25 C: the six and five decisions of the procedure, each on an AC run of the pair."""
-    lines = [CIRCUIT.format(part="searched one decision at a time at 25 C", header=header, netlist=netlist),
-             f".control\n{OPTIONS}\noption temp=25\n"]
-    for setting in SETTINGS:
+def search_deck(header, netlist, settings=SETTINGS, imbalance="", temperature=25):
+    """The six and five decisions of the procedure, each on an AC run of the pair, with each
+    trial's figure. The first run of a setting also gives each channel's own gain and output
+    common mode at mid-scale."""
+    part = "searched one decision at a time" + (", with an imbalance" if imbalance else "")
+    lines = [CIRCUIT.format(part=part, header=header, netlist=netlist, imbalance=imbalance),
+             f".control\n{OPTIONS}\nset runs = 1\n"]
+    if temperature is not None:
+        lines.append(f"option temp={temperature}\n")
+    for setting in settings:
         lines.append(f"""
 alter vgcode dc={setting}
 alter vptcode dc={PHASE_MID}
@@ -165,6 +170,19 @@ foreach weight 32 16 8 4 2 1
   alter vgtcode dc=$&trial
   ac lin 1 1e6 1e6
   let ratio_db = db((v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i)))
+  echo "gain_trial_g{setting}_w$weight = $&ratio_db"
+  if $weight eq 32
+    let own_q_db = db(v(outp_q)-v(outn_q)) - db(2000)
+    let own_i_db = db(v(outp_i)-v(outn_i)) - db(2000)
+    let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
+    let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
+    echo "own_q_g{setting}_db = $&own_q_db"
+    echo "own_i_g{setting}_db = $&own_i_db"
+    echo "ocm_q_g{setting}_mv = $&ocm_q_mv"
+    echo "ocm_i_g{setting}_mv = $&ocm_i_mv"
+  end
+  let runs = $runs + 1
+  set runs = "$&runs"
   if ratio_db lt 0
     set gain = "$&trial"
   end
@@ -176,6 +194,9 @@ foreach weight 16 8 4 2 1
   alter vptcode dc=$&trial
   ac lin 1 10e6 10e6
   let phase_deg = 180/pi*ph((v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i)))
+  echo "phase_trial_g{setting}_w$weight = $&phase_deg"
+  let runs = $runs + 1
+  set runs = "$&runs"
   if phase_deg gt 0
     set phase = "$&trial"
   end
@@ -190,7 +211,7 @@ echo "phase_code_g{setting} = $phase"
 def check_deck(header, netlist, codes, temperature=None):
     """At the corner's temperature (or the one given) with the codes held: Q against I from 1 to
     25 MHz at every setting."""
-    lines = [CIRCUIT.format(part="trimmed at the corner", header=header, netlist=netlist),
+    lines = [CIRCUIT.format(part="trimmed at the corner", header=header, netlist=netlist, imbalance=""),
              f".control\n{OPTIONS}\n"]
     if temperature is not None:
         lines.append(f"option temp={temperature}\n")

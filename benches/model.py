@@ -12,6 +12,9 @@ STAGE2_SETTINGS = {"x1": (0, 0, 0), "x2": (1, 0, 0), "x4": (0, 1, 0), "x8": (0, 
 TEST_CURRENT = 1e-6  # first stage, each side of zero
 TEST_CURRENT2 = 2e-6  # second stage, 32 mV at x8
 SWING_CURRENT = 30e-6  # drives the output well past its swing
+OUTPUT_CURRENT = 5e-6  # into the outputs, about 10 mV of Vod
+INPUT_HZ = 10e6  # where the first stage's input impedance is taken
+PIN_CAPACITANCE = 0.53e-12  # mixer and wire on each pin of the stage run
 NOMINAL_SINK = 150e-6  # first stage output current, each side
 INPUTS_UA = (1.5, -4.0)  # chain bench's input, and one that exercises the upper bits
 NOMINAL_STEP_MV = 3.16  # one 50 nA code at 30 dB
@@ -111,8 +114,10 @@ def stage1_points(name):
 op
 let sink = (i(vxn) - i(vxp))/2
 let common = -(i(vxp) + i(vxn))/2
+let across = v(inp) - v(inn)
 echo "sink_{name}_{label} = $&sink"
 echo "common_{name}_{label} = $&common"
+echo "across_{name}_{label} = $&across"
 """)
     return "".join(lines)
 
@@ -126,6 +131,19 @@ op
 let vod = v(outp) - v(outn)
 echo "vod_{name}_{label} = $&vod"
 """)
+    return "".join(lines)
+
+
+def output_points(name, current):
+    """A differential current into the outputs, for the output resistance of one side."""
+    lines = []
+    for label, sign in POINTS[:2]:
+        lines.append(f"""alter iout dc={sign * current}
+op
+let vod = v(outp) - v(outn)
+echo "vod_out_{name}_{label} = $&vod"
+""")
+    lines.append("alter iout dc=0\n")
     return "".join(lines)
 
 
@@ -173,6 +191,11 @@ echo "v_idac_{name} = $&level_idac"
             lines.append(f"""ac dec 20 1e5 1e10
 let response = mag((i(vxn) - i(vxp))/2)
 wrdata stage1_{name}.txt response
+ac lin 1 {INPUT_HZ} {INPUT_HZ}
+let across_re = real(v(inp) - v(inn))
+let across_im = imag(v(inp) - v(inn))
+echo "across_re_{name} = $&across_re"
+echo "across_im_{name} = $&across_im"
 """)
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -226,12 +249,15 @@ cw_outp outp 0 50f
 cw_outn outn 0 50f
 cw_ocm ocm 0 20f
 cw_vcmfb vcmfb 0 20f
+iout outn outp dc 0
 
 .control
 option reltol=1e-4
 op
 let level = (v(xp) + v(xn))/2
+let output_level = (v(outp) + v(outn))/2
 echo "v_x = $&level"
+echo "v_out = $&output_level"
 """]
     if full:
         for name, (x2, x4, x8) in STAGE2_SETTINGS.items():
@@ -243,6 +269,7 @@ alter vsel28 dc={x8 * vdd}
 {stage2_points(name, sink, TEST_CURRENT2)}
 alter isp dc={sink}
 alter isn dc={sink}
+{output_points(name, OUTPUT_CURRENT)}
 ac dec 20 1e5 1e10
 let response = mag(v(outp) - v(outn))
 wrdata stage2_{name}.txt response
@@ -379,7 +406,7 @@ def characterise(runner, header, netlist, vdd):
     figures["stage2_x8_mhz"] = parameters["f2_x8"] / 1e6
     figures["offset_input_na"] = 1e9 * (parameters["i_offset1"] + parameters["i_offset2_x8"] / parameters["a1_x4"])
     figures["quantizer_mv"] = 1e3 * parameters["v_quantizer"]
-    return parameters, figures
+    return parameters, figures, {"stage1": stage1, "stage2": stage2}
 
 
 def write_parameters(path, parameters, corner):
@@ -412,7 +439,7 @@ def main():
             print(f"{name} = {value:.6g}")
         return
 
-    parameters, figures = characterise(runner, header, netlist, float(vdd))
+    parameters, figures, _ = characterise(runner, header, netlist, float(vdd))
     path = os.path.join(folder, "parameters.txt")
     write_parameters(path, parameters, corner)
 

@@ -1,11 +1,12 @@
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = control
+export DESIGN_NAME = $(or $(FLOW_DESIGN),control)
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/control.sv)
-export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+# control_iq holds two instances of control
+export VERILOG_FILES = $(sort $(abspath $(FLOW_DIR)/../rtl/control.sv $(FLOW_DIR)/../rtl/$(DESIGN_NAME).sv))
+export SDC_FILE = $(or $(FLOW_SDC),$(FLOW_DIR)/constraint.sdc)
 
 # CORNERS
 # Repair runs against both corners, so hold is fixed at the fast one.

@@ -1,6 +1,6 @@
 read_liberty $env(FLOW_LIBERTY)
 read_verilog $env(FLOW_NETLIST)
-link_design control
+link_design $env(FLOW_DESIGN)
 
 # The SDC sets its loads before the SPEF is read, so they are timed with it.
 read_sdc $env(FLOW_SDC)

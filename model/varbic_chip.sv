@@ -18,6 +18,8 @@ module varbic_chip (
   logic [7:0] d;
   logic       sel1_x2, sel1_x4, sel2_x2, sel2_x4, sel2_x8;
   logic       az, strobe, q;
+  logic [5:0] gtrim = '0;  // the single channel has no trims
+  logic [4:0] ptrim = '0;
 
   control u_control (.*);
 

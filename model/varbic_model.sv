@@ -1,10 +1,15 @@
 // Real-number model of the IF chain from the trim DAC to the quantizer.
 `timescale 1ns / 1ps
 
-module varbic_model (
+module varbic_model #(
+    parameter bit    TRIMS = 1'b0,  // gain trim at the input and phase trim at the output, as in the pair
+    parameter string PARAMETERS = "parameters"  // plusarg that names the parameter file
+) (
     input  real        iin,  // differential Norton current, half the difference of the pin currents (A)
     input  logic       en,
     input  logic [7:0] d,
+    input  logic [5:0] gtrim,  // code at this channel's gain trim, unused without TRIMS
+    input  logic [4:0] ptrim,  // code at this channel's phase trim, unused without TRIMS
     input  logic       sel1_x2,
     input  logic       sel1_x4,
     input  logic       sel2_x2,
@@ -20,6 +25,9 @@ module varbic_model (
   localparam real STEP_S = 1e-9;  // integration step, matches the #1 below
   localparam time DECISION = 5ns;  // q is unknown while the latch regenerates
   localparam logic [7:0] MID_SCALE = 8'd128;
+  localparam real R_SOURCE = 2000.0;  // the mixer's Norton resistance across the pins
+  localparam int CHAIN_PARAMETERS = 30;
+  localparam int TRIM_PARAMETERS = 31;
 
   // PARAMETERS
   // Set by load() from the "name value" file that the model bench writes at its corner.
@@ -34,6 +42,21 @@ module varbic_model (
   real v_quantizer;  // quantizer threshold after auto-zero (V)
   real v_swing;  // largest differential output (V)
 
+  // Trims, per lead or per output
+  real r_in1[3];  // first stage closed-loop input resistance, x1 x2 x4 (Ohm)
+  real l_in1[3];  // its rise with frequency as the loop gain falls, x1 x2 x4 (H)
+  real c_pin_stage;  // on each pin in the stage run that gave a1, the source straight on X1 (F)
+  real c_pin;  // on each pin with the gain trim at code 0 (F)
+  real c_pin_slope;  // added at the pin with each siemens of branches on (F/S)
+  real g_base;  // gain trim branches always on (S)
+  real g_bit[6];  // branches of each code bit (S)
+  real g_extra[5];  // branches on with bit 5 and a low bit (S)
+  real r_out[4];  // second stage output resistance, x1 x2 x4 x8 (Ohm)
+  real c_trim_off;  // phase trim with every bit off (F)
+  real c_trim_bit[5];  // capacitance added by each bit (F)
+  real c_load_extra = 0.0;  // a bench's output load beyond the block run's, set by a testbench (F)
+  bit  loaded = 1'b0;
+
   // PARAMETER FILE
   task automatic load(input string path);
     int    file;
@@ -42,7 +65,8 @@ module varbic_model (
     string line;
     string name;
     real   value;
-    logic [29:0] seen;
+    int    trim_bit;
+    logic [CHAIN_PARAMETERS + TRIM_PARAMETERS - 1:0] seen;
 
     seen = '0;
     file = $fopen(path, "r");
@@ -81,21 +105,59 @@ module varbic_model (
         else if (name == "dac_bit7") begin dac_bit[7] = value; seen[27] = 1'b1; end
         else if (name == "v_quantizer") begin v_quantizer = value; seen[28] = 1'b1; end
         else if (name == "v_swing") begin v_swing = value; seen[29] = 1'b1; end
-        else $fatal(1, "varbic_model: unknown parameter %s in %s", name, path);
+        else begin
+          trim_bit = TRIMS ? load_trim(name, value) : -1;
+          if (trim_bit < 0) $fatal(1, "varbic_model: unknown parameter %s in %s", name, path);
+          seen[trim_bit] = 1'b1;
+        end
     end
     $fclose(file);
 
-    missing = 30 - $countones(seen);
+    missing = (TRIMS ? CHAIN_PARAMETERS + TRIM_PARAMETERS : CHAIN_PARAMETERS) - $countones(seen);
     if (missing != 0) $fatal(1, "varbic_model: %0d parameters missing from %s", missing, path);
+    if (TRIMS) begin
+      for (int k = 0; k < 3; k++) if (r_in1[k] <= 0.0) $fatal(1, "varbic_model: r_in1 must be positive");
+      for (int k = 0; k < 4; k++) if (r_out[k] <= 0.0) $fatal(1, "varbic_model: r_out must be positive");
+      if (g_base <= 0.0) $fatal(1, "varbic_model: g_base must be positive");
+    end
     for (int k = 0; k < 3; k++) if (f1[k] <= 0.0) $fatal(1, "varbic_model: f1 must be positive");
     for (int k = 0; k < 4; k++) if (f2[k] <= 0.0) $fatal(1, "varbic_model: f2 must be positive");
     if (v_swing <= 0.0) $fatal(1, "varbic_model: v_swing must be positive");
   endtask
 
+  // Trim parameters take bits 30 and up of seen. The bit of a known name is returned, else -1.
+  function automatic int load_trim(input string name, input real value);
+    int k;
+    k = CHAIN_PARAMETERS;
+    for (int m = 0; m < 3; m++) if (name == $sformatf("r_in1_x%0d", 1 << m)) begin r_in1[m] = value; return k + m; end
+    k += 3;
+    for (int m = 0; m < 3; m++) if (name == $sformatf("l_in1_x%0d", 1 << m)) begin l_in1[m] = value; return k + m; end
+    k += 3;
+    if (name == "c_pin_stage") begin c_pin_stage = value; return k; end
+    k += 1;
+    if (name == "c_pin") begin c_pin = value; return k; end
+    k += 1;
+    if (name == "c_pin_slope") begin c_pin_slope = value; return k; end
+    k += 1;
+    if (name == "g_base") begin g_base = value; return k; end
+    k += 1;
+    for (int m = 0; m < 6; m++) if (name == $sformatf("g_bit%0d", m)) begin g_bit[m] = value; return k + m; end
+    k += 6;
+    for (int m = 0; m < 5; m++) if (name == $sformatf("g_extra%0d", m)) begin g_extra[m] = value; return k + m; end
+    k += 5;
+    for (int m = 0; m < 4; m++) if (name == $sformatf("r_out_x%0d", 1 << m)) begin r_out[m] = value; return k + m; end
+    k += 4;
+    if (name == "c_trim_off") begin c_trim_off = value; return k; end
+    k += 1;
+    for (int m = 0; m < 5; m++) if (name == $sformatf("c_trim_bit%0d", m)) begin c_trim_bit[m] = value; return k + m; end
+    return -1;
+  endfunction
+
   initial begin
     string path;
-    if (!$value$plusargs("parameters=%s", path)) $fatal(1, "varbic_model: no +parameters=FILE");
+    if (!$value$plusargs({PARAMETERS, "=%s"}, path)) $fatal(1, "varbic_model: no +%s=FILE", PARAMETERS);
     load(path);
+    loaded = 1'b1;
   end
 
   // DAC
@@ -106,12 +168,70 @@ module varbic_model (
     return current;
   endfunction
 
+  // GAIN TRIM
+  // R_T of one lead is the unit over the branches that are on. The Norton current divides
+  // between the source and the two leads into X1, and the DAC's current, injected at X1, between
+  // pga1 and the leads back to the source. a1 was taken with the source straight on X1, so each
+  // share is taken relative to R_T = 0.
+  function automatic real r_trim(input logic [5:0] code);
+    real conductance;
+    conductance = g_base;
+    for (int k = 0; k < 6; k++) if (code[k]) conductance += g_bit[k];
+    if (code[5]) for (int k = 0; k < 5; k++) if (code[k]) conductance += g_extra[k];
+    return 1.0 / conductance;
+  endfunction
+
+  function automatic real divider(input real r_t, input real r_in);
+    return R_SOURCE / (R_SOURCE + 2.0 * (r_t + r_in));
+  endfunction
+
+  // The switches' channels of the branches that are on load the pin.
+  function automatic real c_pin_trim(input logic [5:0] code);
+    return c_pin + c_pin_slope * (1.0 / r_trim(code) - g_base);
+  endfunction
+
+  function automatic real dac_share(input real r_t, input real r_in);
+    return (R_SOURCE + 2.0 * r_t) / (R_SOURCE + 2.0 * (r_t + r_in));
+  endfunction
+
+  // PHASE TRIM
+  // The trim's capacitance and any extra load sit on the output with r_out, and their time
+  // constant adds to that of the second stage.
+  function automatic real c_trim(input logic [4:0] code);
+    real capacitance;
+    capacitance = c_trim_off;
+    for (int k = 0; k < 5; k++) if (code[k]) capacitance += c_trim_bit[k];
+    return capacitance;
+  endfunction
+
   // GAIN SETTINGS
   // The largest select wins, as the switch groups of both stages overlap.
   int stage1;
   int stage2;
   assign stage1 = sel1_x4 ? 2 : sel1_x2 ? 1 : 0;
   assign stage2 = sel2_x8 ? 3 : sel2_x4 ? 2 : sel2_x2 ? 1 : 0;
+
+  real input_share;  // Norton current and input offset into X1, against R_T = 0
+  real dac_gain;  // DAC current into pga1, against R_T = 0
+  real tau2;  // second stage time constant with the output's trim and load (s)
+  real settle1, settle2;  // share of the way to its target that each stage goes in a step
+
+  task automatic apply_trims();
+    if (TRIMS) begin
+      input_share = divider(r_trim(gtrim), r_in1[stage1]) / divider(0.0, r_in1[stage1]);
+      dac_gain = dac_share(r_trim(gtrim), r_in1[stage1]) / dac_share(0.0, r_in1[stage1]);
+      tau2 = 1.0 / (2.0 * PI * f2[stage2]) + r_out[stage2] * (c_trim(ptrim) + c_load_extra);
+    end else begin
+      input_share = 1.0;
+      dac_gain = 1.0;
+      tau2 = 1.0 / (2.0 * PI * f2[stage2]);
+    end
+    settle1 = 1.0 - $exp(-2.0 * PI * f1[stage1] * STEP_S);
+    settle2 = 1.0 - $exp(-STEP_S / tau2);
+  endtask
+
+  // Taken only when a code, a setting or the load moves, so that a step costs no exponential.
+  always @(gtrim, ptrim, stage1, stage2, c_load_extra, loaded) if (loaded) apply_trims();
 
   // STAGES
   // Each stage settles towards its target with one pole; the output stage clamps at the swing.
@@ -122,7 +242,8 @@ module varbic_model (
 
   always #1 begin
     if (en === 1'b1) begin
-      i_target1 = a1[stage1] * (iin + dac_current(d) - dac_current(MID_SCALE) + i_offset1);
+      i_target1 = a1[stage1] * (input_share * iin + dac_gain * dac_current(d) - dac_gain * dac_current(MID_SCALE)
+                                + input_share * i_offset1);
       v_target2 = r2[stage2] * (i_stage1 + i_offset2[stage2]);
     end else begin
       i_target1 = 0.0;
@@ -131,10 +252,55 @@ module varbic_model (
     if (v_target2 > v_swing) v_target2 = v_swing;
     if (v_target2 < -v_swing) v_target2 = -v_swing;
 
-    i_stage1 += (i_target1 - i_stage1) * (1.0 - $exp(-2.0 * PI * f1[stage1] * STEP_S));
-    v_stage2 += (v_target2 - v_stage2) * (1.0 - $exp(-2.0 * PI * f2[stage2] * STEP_S));
+    i_stage1 += (i_target1 - i_stage1) * settle1;
+    v_stage2 += (v_target2 - v_stage2) * settle2;
     vod = v_stage2;
   end
+
+  // SMALL-SIGNAL RESPONSE
+  // Vod over the Norton current at one frequency, with the setting and codes in use. With the
+  // trims, the source's share carries the pins' capacitance, so R_T moves its phase too.
+  task automatic response(input real frequency, output real magnitude, output real phase_deg);
+    real omega, re, im, next_re, next_im;
+    real z_re, z_im, d_re, d_im, d0_re, d0_im;
+    omega = 2.0 * PI * frequency;
+    apply_trims();
+
+    // stages: a1 r2 / ((1 + j f / f1) (1 + j omega tau2))
+    re = a1[stage1] * r2[stage2];
+    im = 0.0;
+    complex_divide(re, im, 1.0, frequency / f1[stage1], re, im);
+    complex_divide(re, im, 1.0, omega * tau2, re, im);
+
+    // gain trim: D(R_T, C) / D(0, c_pin_stage), D(r, c) = Z / (Z + 2 (r + Z_in)),
+    // Z = R_SOURCE / (1 + j omega R_SOURCE c / 2), Z_in = r_in1 + j omega l_in1
+    if (TRIMS) begin
+      complex_divide(R_SOURCE, 0.0, 1.0, omega * R_SOURCE * c_pin_trim(gtrim) / 2.0, z_re, z_im);
+      complex_divide(z_re, z_im, z_re + 2.0 * (r_trim(gtrim) + r_in1[stage1]),
+                     z_im + 2.0 * omega * l_in1[stage1], d_re, d_im);
+      complex_divide(R_SOURCE, 0.0, 1.0, omega * R_SOURCE * c_pin_stage / 2.0, z_re, z_im);
+      complex_divide(z_re, z_im, z_re + 2.0 * r_in1[stage1], z_im + 2.0 * omega * l_in1[stage1], d0_re, d0_im);
+      complex_divide(d_re, d_im, d0_re, d0_im, next_re, next_im);
+      complex_multiply(re, im, next_re, next_im, re, im);
+    end
+
+    magnitude = $sqrt(re * re + im * im);
+    phase_deg = 180.0 / PI * $atan2(im, re);
+  endtask
+
+  task automatic complex_multiply(input real a_re, input real a_im, input real b_re, input real b_im,
+                                  output real re, output real im);
+    re = a_re * b_re - a_im * b_im;
+    im = a_re * b_im + a_im * b_re;
+  endtask
+
+  task automatic complex_divide(input real a_re, input real a_im, input real b_re, input real b_im,
+                                output real re, output real im);
+    real size;
+    size = b_re * b_re + b_im * b_im;
+    re = (a_re * b_re + a_im * b_im) / size;
+    im = (a_im * b_re - a_re * b_im) / size;
+  endtask
 
   // QUANTIZER
   // Auto-zero leaves the threshold v_quantizer; the latch takes its decision as strobe rises.
