@@ -1,0 +1,4 @@
+* The cells of bench iq
+* pga1
+.subckt pga1 vdd vss
+.ends pga1
