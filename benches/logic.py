@@ -1,14 +1,25 @@
 import argparse
+import collections
 import os
 import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "benches/logic_tb.sv"]
-PARAMETERS = "model/typical.txt"
 FIGURES = ("failures", "unknown_outputs")
 FIGURE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")  # as signoff reads them
+
+
+# name: its image and log in the run folder; plusargs: one for each channel's parameter file
+Bench = collections.namedtuple("Bench", "name top sources parameters plusargs")
+
+CHANNEL = Bench("logic", "logic_tb",
+                ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "benches/logic_tb.sv"],
+                "model/typical.txt", ["parameters"])
+PAIR = Bench("logic_iq", "logic_iq_tb",
+             ["rtl/control.sv", "rtl/control_iq.sv", "model/varbic_model.sv", "model/varbic_pair_chip.sv",
+              "benches/logic_iq_tb.sv"],
+             "model/typical_pair.txt", ["parameters_i", "parameters_q"])
 
 
 class BenchError(Exception):
@@ -38,16 +49,16 @@ def read_figures(text):
     return found, messages
 
 
-def run(folder):
+def run(folder, bench=CHANNEL, parameters=None):
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    image = os.path.join(folder, "logic.vvp")
+    image = os.path.join(folder, f"{bench.name}.vvp")
     iverilog = os.environ.get("IVERILOG", "iverilog")
     vvp = os.environ.get("VVP", "vvp")
 
     # COMPILE
-    command = [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_tb", "-o", image]
-    compiled = subprocess.run(command + [os.path.join(ROOT, source) for source in SOURCES],
+    command = [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", bench.top, "-o", image]
+    compiled = subprocess.run(command + [os.path.join(ROOT, source) for source in bench.sources],
                               capture_output=True, text=True)
     sys.stderr.write(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
@@ -55,10 +66,10 @@ def run(folder):
 
     # SIMULATE
     # The bench ends with exit code 0 whatever it found, so any other code means it could not run.
-    parameters = os.path.join(ROOT, PARAMETERS)
-    done = subprocess.run([vvp, "-n", image, f"+parameters={parameters}"], cwd=folder,
-                          capture_output=True, text=True)
-    with open(os.path.join(folder, "logic.log"), "w") as handle:
+    parameters = os.path.abspath(parameters) if parameters else os.path.join(ROOT, bench.parameters)
+    plusargs = [f"+{plusarg}={parameters}" for plusarg in bench.plusargs]
+    done = subprocess.run([vvp, "-n", image, *plusargs], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{bench.name}.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
         sys.stderr.write(done.stdout + done.stderr)
@@ -71,11 +82,14 @@ def main():
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, $SIGNOFF_DIR under signoff")
     parser.add_argument("--check", action="store_true", help="exit 1 unless both figures are 0")
+    parser.add_argument("--pair", action="store_true", help="the I/Q pair's logic around two channel models")
+    parser.add_argument("--parameters", metavar="FILE",
+                        help=f"parameter file of every channel, {CHANNEL.parameters} or {PAIR.parameters} if not given")
     arguments = parser.parse_args()
     if not arguments.folder:
         sys.exit("logic.py: no folder given and SIGNOFF_DIR is not set")
     try:
-        found, messages = run(arguments.folder)
+        found, messages = run(arguments.folder, PAIR if arguments.pair else CHANNEL, arguments.parameters)
     except (BenchError, OSError) as error:
         sys.exit(f"logic.py: {error}")
     for line in messages:

@@ -463,7 +463,7 @@ ss_cold most of it comes from the second stage's PMOS switches in R_E and R_F,
 which have only 0.23 V of overdrive at -40 C: with them four times wider, the
 two worst ss_cold samples come within 0.065 dB and 0.3 degrees. The phase
 drift at ss_hot (0.5 degrees at 25 MHz in the worst sample) does not follow
-those switches (runs/iq_attempts.txt).
+those switches (runs/iq_attempt_at25c.txt, runs/iq_attempt_literal.txt and runs/iq_attempt_wide.txt).
 
 Offset of the pair
 ~~~~~~~~~~~~~~~~~~

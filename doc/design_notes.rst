@@ -199,7 +199,7 @@ Pair matching drifts away from the 25 C trim
    drift of about 0.5 degrees at 25 MHz is left in sample 13 with either switch
    size, not traced to one device. The switches belong to the signed-off
    channel, which this work keeps as it is, so both matching rows stand in
-   signoff/pending with these attempts (runs/iq_attempts.txt).
+   signoff/pending with these attempts (runs/iq_attempt_at25c.txt, runs/iq_attempt_literal.txt and runs/iq_attempt_wide.txt).
 
 One sample of 200 at the edge of the common-mode range
    The 200-sample offset run at ss_cold, repeated on the circuits of this

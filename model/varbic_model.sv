@@ -158,6 +158,7 @@ module varbic_model #(
     if (!$value$plusargs({PARAMETERS, "=%s"}, path)) $fatal(1, "varbic_model: no +%s=FILE", PARAMETERS);
     load(path);
     loaded = 1'b1;
+    apply_trims();
   end
 
   // DAC

@@ -14,6 +14,9 @@ RUNNER = os.path.join(ROOT, "benches", "logic.py")
 FAULT = os.path.join(HERE, "faults", "control_search_gain_dropped.patch")
 BENCH_FILES = ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "model/typical.txt",
                "benches/logic_tb.sv", "benches/logic.py"]
+PAIR_FILES = ["rtl/control.sv", "rtl/control_iq.sv", "model/varbic_model.sv", "model/varbic_pair_chip.sv",
+              "benches/logic_iq_tb.sv", "benches/logic.py"]
+PAIR_PARAMETERS = "model/typical_pair.txt"
 
 
 def case(name):
@@ -67,12 +70,15 @@ class Runner(unittest.TestCase):
                 handle.write(f'#!/bin/sh\n[ -n "$CASE_{tool.upper()}" ] && cat "$CASE_{tool.upper()}"\n'
                              f'exit "${{STATUS_{tool.upper()}:-0}}"\n')
             os.chmod(path, 0o755)
-        # vvp needs the image that iverilog wrote, as the real tools do
+        # vvp needs the image that iverilog wrote, as the real tools do; both note their arguments
+        self.call_log = os.path.join(self.folder, "calls")
         with open(os.path.join(self.folder, "vvp"), "w") as handle:
-            handle.write('#!/bin/sh\n[ -f "$2" ] || { echo "$2: Unable to open input file." >&2; exit 255; }\n'
+            handle.write(f'#!/bin/sh\necho "vvp $*" >> {self.call_log}\n'
+                         '[ -f "$2" ] || { echo "$2: Unable to open input file." >&2; exit 255; }\n'
                          '[ -n "$CASE_VVP" ] && cat "$CASE_VVP"\nexit "${STATUS_VVP:-0}"\n')
         with open(os.path.join(self.folder, "iverilog"), "w") as handle:
-            handle.write('#!/bin/sh\nwhile [ "$1" != "-o" ]; do shift; done\ntouch "$2"\n'
+            handle.write(f'#!/bin/sh\necho "iverilog $*" >> {self.call_log}\n'
+                         'while [ "$1" != "-o" ]; do shift; done\ntouch "$2"\n'
                          'exit "${STATUS_IVERILOG:-0}"\n')
 
     def run_runner(self, vvp_case="logic_failed.log", options=(), folder=None, **status):
@@ -120,6 +126,42 @@ class Runner(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("failures =", done.stdout)
 
+    def calls(self):
+        with open(self.call_log) as handle:
+            return [line.split() for line in handle]
+
+    def test_channel_command_lines(self):
+        done = self.run_runner("logic_clean.log")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        iverilog, vvp = self.calls()
+        self.assertEqual(iverilog[iverilog.index("-s") + 1], "logic_tb")
+        self.assertEqual([os.path.relpath(path, ROOT) for path in iverilog[-4:]],
+                         ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "benches/logic_tb.sv"])
+        self.assertEqual(vvp[2:], [os.path.join(self.folder, "run", "logic.vvp"),
+                                   "+parameters=" + os.path.join(ROOT, "model", "typical.txt")])
+
+    def test_pair_command_lines(self):
+        done = self.run_runner("logic_clean.log", options=["--pair"])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.splitlines(), ["failures = 0", "unknown_outputs = 0"])
+        iverilog, vvp = self.calls()
+        self.assertEqual(iverilog[iverilog.index("-s") + 1], "logic_iq_tb")
+        self.assertEqual([os.path.relpath(path, ROOT) for path in iverilog[-5:]], PAIR_FILES[:5])
+        parameters = os.path.join(ROOT, PAIR_PARAMETERS)
+        self.assertEqual(vvp[2:], [os.path.join(self.folder, "run", "logic_iq.vvp"), "+parameters_i=" + parameters,
+                                   "+parameters_q=" + parameters])
+
+    def test_pair_parameters_option(self):
+        done = self.run_runner("logic_clean.log", options=["--pair", "--parameters", "estimates.txt"])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        parameters = os.path.join(os.path.realpath(self.folder), "estimates.txt")
+        self.assertEqual(self.calls()[1][-2:], ["+parameters_i=" + parameters, "+parameters_q=" + parameters])
+
+    def test_pair_simulation_failure_fails(self):
+        done = self.run_runner(options=["--pair"], vvp=1)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("failures =", done.stdout)
+
     def test_no_folder_fails(self):
         environment = dict(os.environ)
         environment.pop("SIGNOFF_DIR", None)
@@ -157,6 +199,43 @@ class Bench(unittest.TestCase):
         found, _ = logic.read_figures(done.stdout)
         self.assertGreater(found["failures"], 0)
         self.assertIn("during the search", done.stdout)
+
+
+class PairBench(unittest.TestCase):
+    """The pair's bench in Icarus, on a copy of the files that it compiles."""
+
+    def setUp(self):
+        self.copy = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.copy)
+        for path in PAIR_FILES + [PAIR_PARAMETERS]:
+            os.makedirs(os.path.join(self.copy, os.path.dirname(path)), exist_ok=True)
+            shutil.copy(os.path.join(ROOT, path), os.path.join(self.copy, path))
+
+    def run_bench(self):
+        environment = dict(os.environ)
+        environment.pop("SIGNOFF_DIR", None)
+        return subprocess.run([sys.executable, os.path.join(self.copy, "benches", "logic.py"), "--pair",
+                               os.path.join(self.copy, "run")], env=environment, capture_output=True, text=True)
+
+    def test_clean_tree_passes(self):
+        done = self.run_bench()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.splitlines(), ["failures = 0", "unknown_outputs = 0"])
+
+    def test_missing_parameters_fail(self):
+        parameters = os.path.join(self.copy, PAIR_PARAMETERS)
+        os.remove(parameters)
+        done = self.run_bench()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("failures =", done.stdout)
+        self.assertIn("cannot open " + parameters, done.stderr)
+
+    def test_missing_source_fails(self):
+        os.remove(os.path.join(self.copy, "rtl", "control_iq.sv"))
+        done = self.run_bench()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("failures =", done.stdout)
+        self.assertIn("iverilog failed", done.stderr)
 
 
 if __name__ == "__main__":
