@@ -469,3 +469,28 @@ d_cosim ports wider than 32 bits
    control_iq splits its input into 18 and 15 bits and its output into 24 and
    27. d_cosim joins the ports in their order, so the instance still has one
    input and one output vector.
+
+The pair model's gain trim moved the phase twice as much as the transistors
+   The first pair model divided the Norton current between the source, the
+   pin's capacitance and R_T plus pga1's input resistance (1.1 Ohm at 30 dB),
+   with the pin taken as the mixer's 0.5 pF plus the gain trim's own pin side at
+   code 32 (0.72 pF). At tt, with Q's tone 0.3 dB up and 100 fF more on its
+   outputs, its phase of Q against I at 10 MHz went from -0.384 to -0.733
+   degrees between gain codes 32 and 0, where the transistors went from -0.387
+   to -0.550, and its phase code was 8 against the transistors' 9. Two things
+   were missing. pga1's input impedance rises with frequency as its loop gain
+   falls (an inductance of 440 nH at 30 dB, 28 Ohm at 10 MHz), which takes back
+   part of the lag, and the trim's pin-side capacitance is mostly the channels
+   of its switches that are on (0.55 pF at code 0 to 1.21 pF at code 63,
+   exactly linear in the branches on). The model now takes the inductance from
+   the first stage's run at 10 MHz and the pin's capacitance as a slope in the
+   trim's conductance from the gain trim's run. At the same points it is within
+   0.006 degrees of the transistors, and its codes equal theirs at all five
+   corners.
+
+The pair model spent its time in exponentials
+   A draw of the model's records took about 0.2 s for each setting, most of it
+   in the two exponentials that every 1 ns step recomputed for the stages' poles.
+   The model now recomputes the trims' shares and the poles' step factors only
+   when a code, a setting or the load changes, which gave the same codes and
+   residues three times faster; the single channel's trim codes are unchanged.
