@@ -57,7 +57,8 @@ def run(folder, bench=CHANNEL, parameters=None):
     vvp = os.environ.get("VVP", "vvp")
 
     # COMPILE
-    command = [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", bench.top, "-o", image]
+    command = [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", os.path.join(ROOT, "benches"), "-s", bench.top,
+               "-o", image]
     compiled = subprocess.run(command + [os.path.join(ROOT, source) for source in bench.sources],
                               capture_output=True, text=True)
     sys.stderr.write(compiled.stdout + compiled.stderr)

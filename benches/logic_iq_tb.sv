@@ -66,16 +66,7 @@ module logic_iq_tb;
   wire [50:0] outputs = {u_chip.d_i, u_chip.d_q, selects_i, u_chip.az, u_chip.strobe, trim_done, code_i, code_q,
                          gcode, pcode};
 
-  int    failures = 0;
-  string setting = "power-up";  // input currents and gain, for the messages
-
-  // CHECKS
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      if (failures <= MESSAGE_LIMIT) $display("FAIL at %0t, %s: %s", $time, setting, what);
-    end
-  endtask
+`include "logic_checks.svh"
 
   function automatic string name(input int channel);
     return channel == 0 ? "I" : "Q";
@@ -83,18 +74,6 @@ module logic_iq_tb;
 
   function automatic real vod_of(input int channel);
     return channel == 0 ? vod_i : vod_q;
-  endfunction
-
-  // {sel1_x2, sel1_x4, sel2_x2, sel2_x4, sel2_x8}
-  function automatic logic [4:0] decode(input logic [2:0] gain);
-    case (gain)
-      3'd0:    return 5'b00_000;
-      3'd1:    return 5'b10_000;
-      3'd2:    return 5'b01_000;
-      3'd3:    return 5'b01_100;
-      3'd4:    return 5'b01_010;
-      default: return 5'b01_001;
-    endcase
   endfunction
 
   function automatic int entry_for(input logic [2:0] gain);
@@ -109,10 +88,6 @@ module logic_iq_tb;
     if (select[3]) return 2;
     if (select[4]) return 1;
     return 0;
-  endfunction
-
-  function automatic real magnitude(input real value);
-    return value < 0.0 ? -value : value;
   endfunction
 
   // UNKNOWN OUTPUTS

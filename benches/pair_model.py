@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from figures import FigureError, need, read_values  # noqa: E402
 from iq import NOMINAL_GAIN_SPAN_DB, NOMINAL_PHASE_STEP_DEG, search_deck, trim_ratio_db, unit_from_span  # noqa: E402
 from model import (INPUT_HZ, OUTPUT_CURRENT, PIN_CAPACITANCE, STAGE1_SETTINGS, STAGE2_SETTINGS, TEST_CURRENT,  # noqa: E402
-                   characterise, preamble)
+                   characterise, code_error, preamble)
 from runs import Runner  # noqa: E402
 
 R_SOURCE = 2000.0
@@ -298,12 +298,6 @@ def linear(search, setting, gain, phase):
     return working
 
 
-def code_error(pairs):
-    if not pairs:
-        raise FigureError("no codes to compare")
-    return max(abs(model - transistor) for model, transistor in pairs)
-
-
 def main():
     root = os.getcwd()
     folder = os.environ.get("SIGNOFF_DIR")
@@ -339,21 +333,22 @@ def main():
     # MODEL AND TRANSISTORS
     model = model_codes(runner, path_i, path_q)
     search = runner.spice("search", search_deck(header, netlist, SETTINGS, imbalance_lines(), temperature=None))
-    pairs = []
+    model_codes, transistor_codes = [], []
     working = True
     for setting in SETTINGS:
         for kind in ("gain", "phase"):
             name = f"{kind}_code_g{setting}"
             figures[f"model_{name}"] = need(model, name)
             figures[f"transistor_{name}"] = need(search, name)
-            pairs.append((figures[f"model_{name}"], figures[f"transistor_{name}"]))
+            model_codes.append(figures[f"model_{name}"])
+            transistor_codes.append(figures[f"transistor_{name}"])
         working &= linear(search, setting, int(need(search, f"gain_code_g{setting}")),
                           int(need(search, f"phase_code_g{setting}")))
         figures[f"model_pretrim_gain_g{setting}_db"] = need(model, f"pretrim_gain_g{setting}_db")
         figures[f"model_pretrim_phase_g{setting}_deg"] = need(model, f"pretrim_phase_g{setting}_deg")
         figures[f"transistor_pretrim_gain_g{setting}_db"] = need(search, f"gain_trial_g{setting}_w32")
     figures["linear"] = int(working)
-    figures["code_error_lsb"] = code_error(pairs)
+    figures["code_error_lsb"] = code_error(model_codes, transistor_codes)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

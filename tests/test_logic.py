@@ -13,9 +13,9 @@ import logic  # noqa: E402
 RUNNER = os.path.join(ROOT, "benches", "logic.py")
 FAULT = os.path.join(HERE, "faults", "control_search_gain_dropped.patch")
 BENCH_FILES = ["rtl/control.sv", "model/varbic_model.sv", "model/varbic_chip.sv", "model/typical.txt",
-               "benches/logic_tb.sv", "benches/logic.py"]
+               "benches/logic_tb.sv", "benches/logic_checks.svh", "benches/logic.py"]
 PAIR_FILES = ["rtl/control.sv", "rtl/control_iq.sv", "model/varbic_model.sv", "model/varbic_pair_chip.sv",
-              "benches/logic_iq_tb.sv", "benches/logic.py"]
+              "benches/logic_iq_tb.sv", "benches/logic_checks.svh", "benches/logic.py"]
 PAIR_PARAMETERS = "model/typical_pair.txt"
 
 

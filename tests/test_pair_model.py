@@ -185,16 +185,6 @@ class Linear(unittest.TestCase):
             pair_model.linear(search, 5, 40, 20)
 
 
-class CodeError(unittest.TestCase):
-    def test_worst_in_both_orders(self):
-        self.assertEqual(pair_model.code_error([(18, 18), (9, 12)]), 3)
-        self.assertEqual(pair_model.code_error([(12, 9), (18, 18)]), 3)
-
-    def test_nothing_to_compare_fails(self):
-        with self.assertRaises(FigureError):
-            pair_model.code_error([])
-
-
 class Imbalance(unittest.TestCase):
     def test_tone_adds_to_q(self):
         lines = pair_model.imbalance_lines()
