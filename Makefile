@@ -174,7 +174,9 @@ pair40: cosim layout
 
 # MATCHING, 200 SAMPLES
 # The iq bench alone at both slow corners, for the datasheet's spread and the
-# model's draws; about 2.5 CPU minutes a sample.
+# model's draws; about 2.5 CPU minutes a sample. Each run of the whole pair holds
+# about 2 GB, so this runs alone: beside a sign-off run on 24 GB, ngspice runs
+# were killed for memory.
 IQ200_CORNERS ?= ss_cold ss_hot
 IQ200_FIGURES := $(IQ40_FIGURES) $(foreach setting,1 2 3 4,gain_code_g$(setting) phase_code_g$(setting)) \
   $(foreach setting,0 1 2 3 4 5,pretrim_gain_g$(setting)_db pretrim_phase_g$(setting)_deg gain_g$(setting)_db phase_g$(setting)_deg)
@@ -301,9 +303,13 @@ crossed-offset: crossed-copy
 VALUES ?= build/signoff/varbic/spec/values.csv
 RUN ?= make signoff of commit $(shell git rev-parse --short HEAD)
 
+PAIR_VALUES ?= build/signoff/pair/spec/values.csv
+
 characteristics:
 	$(PYTHON) doc/characteristics.py $(VALUES) "$(RUN)" > doc/characteristics.rst.new
 	mv doc/characteristics.rst.new doc/characteristics.rst
+	$(PYTHON) doc/characteristics.py --pair $(PAIR_VALUES) "$(RUN)" > doc/characteristics_pair.rst.new
+	mv doc/characteristics_pair.rst.new doc/characteristics_pair.rst
 
 # DATASHEET CURVES
 # matplotlib is installed from the package registry into a virtual environment,

@@ -34,6 +34,19 @@ class ReadValues(unittest.TestCase):
             samples = {("quantizer_offset", "ss_hot"): order}
             self.assertEqual(characteristics.figure({}, samples, ["quantizer_offset"], "ss_hot", "largest"), -0.6)
 
+    def test_least_sample_in_both_orders(self):
+        for order in ([41.3, 55.0], [55.0, 41.3]):
+            samples = {("iq_image_rejection", "ss_cold"): order}
+            self.assertEqual(characteristics.figure({}, samples, ["iq_image_rejection"], "ss_cold", "least"), 41.3)
+
+    def test_pair_table_takes_the_pair_rows(self):
+        single = {(rows[0], "tt"): 1.0 for _, rows, *_ in characteristics.PAIR_TABLE}
+        text = characteristics.table(single, {}, characteristics.PAIR_TABLE)
+        self.assertIn("Model's gain and phase codes less the transistors'", text)
+        self.assertNotIn("Trim DAC worst major-carry error", text)
+        with self.assertRaises(characteristics.TableError):
+            characteristics.table(single, {})
+
     def test_first_row_that_has_the_corner(self):
         single = {("bandwidth", "ss_hot"): 32.7, ("bandwidth_typical", "tt"): 44.3}
         rows = ["bandwidth", "bandwidth_typical"]
