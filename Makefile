@@ -67,14 +67,14 @@ test-decks: cosim
 
 # SIGN-OFF
 # every configuration in signoff/, the included limits aside. They run side by
-# side, each on its share of CI's 8 cores (-j), so that no run waits for a core:
-# a run's time then stays its own, and the time-outs of the benches (the chain's
-# 10 minutes a corner) hold. With -j 8 each, 24 runs shared 8 cores, the whole
-# took 38 minutes and the chain bench timed out once; at 4 and 4 it took 32,
-# the pair last, whose work is a little larger (126 against 107 CPU minutes).
-# Each log is printed whole once all have ended.
+# side, each on its share of CI's 8 cores (-j). The shares add up to a little
+# more than 8, so that no core idles while pga1's short run ends, but not so much
+# that the benches' time-outs (the chain's 10 minutes a corner) are at risk: with
+# -j 8 each, 24 runs shared 8 cores and the chain bench timed out once. The
+# pair's work is the larger (about 170 against 107 CPU minutes), and each of its
+# whole-pair runs holds about 2 GB. Each log is printed whole once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS_pair ?= 5
+SIGNOFF_JOBS_pair ?= 6
 SIGNOFF_JOBS_varbic ?= 4
 SIGNOFF_JOBS_pga1 ?= 1
 # config:jobs for each configuration; one without a share stops make before any starts
@@ -95,7 +95,14 @@ signoff: cosim layout
 	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
-test: test-own signoff
+# The project's own tests run beside the sign-off, and their log follows its logs.
+test: cosim layout
+	@mkdir -p build/logs
+	@( $(MAKE) --no-print-directory test-own > build/logs/test-own.log 2>&1; echo $$? > build/logs/test-own.status ) & \
+	  $(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	  echo "--- make test-own"; cat build/logs/test-own.log; \
+	  [ "$$(cat build/logs/test-own.status)" = 0 ] || status=1; \
+	  exit $$status
 
 # RELEASE
 # signoff run --release on every configuration, on the same shares of the cores,

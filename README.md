@@ -43,12 +43,13 @@ inn --+    NMOS common gate               PMOS common gate|--> outn
 | pga1 layout | layout/pga1.py | klayout.db script of the drawn core, pga1 with its switches and feedback resistors |
 | model | model/varbic_model.sv | real-number model of the chain from the DAC to the quantizer |
 | chip model | model/varbic_chip.sv | the model with rtl/control.sv, as the IP's pins see it |
-| flow | flow/run.sh | the stock OpenROAD flow of the control logic on sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 |
+| flow | flow/run.sh | the stock OpenROAD flow of control or control_iq on sky130_fd_sc_hd, timed at ss_100C_1v60 and ff_n40C_1v95 |
 | gtrim | circuits/gtrim.spice | the pair's gain trim: 32 to 158 parallel res_high_po units with NMOS switches in each input lead |
 | ptrim | circuits/ptrim.spice | the pair's phase trim: five binary groups of 10 fF MIM units on each output, switched to vss |
 | complement | circuits/complement.spice | the inverted trim codes for I |
 | pair | circuits/pair.spice | the pair's top: one bias, two channels each with its trims, and an open form for the loop benches |
 | control_iq | rtl/control_iq.sv | two searches in step and the table of trim codes per gain setting |
+| pair model | model/varbic_pair_chip.sv | two channel models, each with its gain and phase trim, and rtl/control_iq.sv |
 
 The first stage is drawn (doc/pga1_layout.png, drawn by `make layout-png`), and
 every bench of the chain simulates the pga1 netlist extracted from the current
@@ -84,6 +85,19 @@ both channels' offset searches in step and applies the trim table's entry of
 the gain setting in use, the 30 dB entry during a search; the tester writes the
 table before the offset trim (doc/datasheet.rst gives the procedure). The
 control logic runs in ngspice through d_cosim as the single channel's does.
+
+The chain's model gains both trims for the pair (model/varbic_model.sv with
+TRIMS set): the gain trim divides the mixer's current between its 2 kOhm and
+the two leads, 2k / (2k + 2 (R_T + Z_in1)), with R_T from the branches that a
+code turns on, and the phase trim's capacitance adds its time constant with the
+output resistance to the second stage's pole. The pair model bench
+(benches/pair_model.py) takes each channel's parameters from block runs at the
+corner, the gain trim's branch conductances and pin capacitance and the phase
+trim's bit capacitances beside the stages' own runs, and finds the gain and
+phase codes at 30 dB through control_iq's table port in the model and by the
+same eleven decisions on the transistors, with Q's tone 0.3 dB above I's and
+100 fF more on each of Q's outputs. control_iq has its own testbench around the
+pair model (benches/logic_iq_tb.sv) and goes through the same flow script.
 
 ## Results
 
@@ -231,8 +245,8 @@ it. Each mismatch bench runs fewer samples in CI than in its record
 
 `make layout` writes build/gds/pga1.gds, which is never committed;
 signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
-its own bench. `make flow` runs the control logic's flow into build/flow and
-prints its slacks and violations.
+its own bench. `make flow` runs the flow of control into build/flow and of
+control_iq into build/flow_iq, and prints their slacks and violations.
 
 These are the recorded runs, too long for CI; their results are in runs/,
 failures too:
@@ -245,14 +259,20 @@ failures too:
 | `make model-records` | the model's trim over the whole input range, and its trimmed offset over 1,000 draws from the 200-sample runs' spread |
 | `make gain40` | the gain bench with 40 samples at tt, ss_hot and ff_hot, and its per-sample steps |
 | `make pair40` | the pair's matching (iq) and offset benches with 40 samples at ss_cold and ss_hot, against CI's 8 and 10, with per-sample figures |
-| `make iq-attempts` | the samples of `make pair40` that missed in iq, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider |
+| `make iq-attempts` | the samples of `make pair40` that missed in iq, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider, one record each |
+| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot, with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB |
+| `make pair-model-records` | the pair model's block runs at tt, ss_cold and ss_hot, and its gain and phase trims at every setting over 1,000 draws from the 200-sample spread |
 
 `make model-records` also writes model/typical.txt (`make model-typical`), the
-parameters of its tt run of the model bench, which the logic bench uses. `make characteristics` writes
+parameters of its tt run of the model bench, which the logic bench uses, and
+`make pair-model-records` writes model/typical_pair.txt (`make
+pair-model-typical`) for the pair's logic bench. `make characteristics` writes
 doc/characteristics.rst, the datasheet's table at each corner, from the spec
 values of a signoff run. `make plots` draws the datasheet's curves into doc/
 from runs of the response, chain and gain benches and the 200-sample offset
-runs; it installs matplotlib from PyPI into build/venv first.
+runs; it installs matplotlib from PyPI into build/venv first. `make plots-pair`
+draws the pair's mismatch and image rejection curves from the samples of
+`make iq200` and writes their summary to runs/iq200_summary.txt.
 
 ## Tools
 
