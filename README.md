@@ -225,9 +225,9 @@ supplies.
 `make sim` runs the whole chain at typical: en rises, the logic trims in
 d_cosim with 1.5 uA on the input, and it prints the code, the cycles the trim
 took and the offset after trim. `make test` is the CI: it builds the logic and
-the layout, runs the project's own tests (figure and record scripts, the bench
-libraries against known answers, the logic bench around the model, a d_cosim
-smoke deck), then `signoff run` on every configuration in signoff/.
+the layout, then runs the project's own tests (figure and record scripts, the
+bench libraries against known answers, the logic benches around the models, a
+d_cosim smoke deck) beside `signoff run` on every configuration in signoff/.
 
 The pair's configuration, signoff/pair.toml, carries its own rows (kind models,
 the channel's five corners). `make test` runs it beside the channel's two.
