@@ -476,6 +476,104 @@ at ss_cold and 13.9 mV at ss_hot, sigma 4.2 to 5.2 mV (``make pair40``,
 runs/pair_offset40.txt; each sample is one channel of the pair, with its gain
 code at 0 and at 63, which are Q's and I's states at either end).
 
+Logic of the pair
+~~~~~~~~~~~~~~~~~
+
+control_iq has its own testbench (benches/logic_iq_tb.sv) around the pair
+model with the typical parameters. Both searches run from every gain code, g = 0
+first, with I and Q at different input currents and the 30 dB entry set apart
+from mid-scale, and every cycle of both is checked: both channels' selects and
+quantizer phases, each decision against its own channel's output, and the codes
+that the table drives, for the 30 dB entry during the search and the active
+setting's before and after it. The testbench writes the table through its port
+and reads every entry back through gcode and pcode and through the complement
+that reaches I's trims, writes during a search and to the unused addresses 6
+and 7, loads code_in into each channel alone and into both, holds trim high
+through reset, resets during a search, trims twice and toggles en. It counts
+the logic's output bits that are ever unknown after reset.
+
+control_iq goes through the same flow script as control (flow/run.sh with the
+design named, constraints in flow/constraint_iq.sdc: the same clock, delays and
+loads, gcode and pcode counted as analog outputs). From the flow_iq bench in the
+release run of commit a352ccc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack
+     - 15.90 ns
+   * - Worst hold slack
+     - 0.117 ns
+   * - Routing and antenna violations
+     - 0
+   * - Cell area after synthesis
+     - 6385 um2 (573 cells, 136 flip-flops), die 137 x 137 um
+
+The worst setup path runs from g through the selects and the table's read to
+pcode, with the 20 ns that the port budgets leave, as control's path from g to
+the selects does.
+
+Model of the pair
+~~~~~~~~~~~~~~~~~
+
+With TRIMS set, model/varbic_model.sv is one channel of the pair, and
+model/varbic_pair_chip.sv puts two of them with rtl/control_iq.sv, Q's trims on
+the table's codes and I's on their complement. The trims enter as the circuit
+has them:
+
+- R_T of one lead is the inverse of the conductances of the branches that the
+  code turns on: the 32 always on, those of each bit, and from code 32 the
+  extra branches of each low bit.
+- The mixer's current reaches X1 in the share D = Z / (Z + 2 (R_T + Z_in1)),
+  with Z the 2 kOhm source in parallel with the pins' capacitance and Z_in1 the
+  first stage's input impedance, r_in1 + j omega l_in1. The pin carries the
+  mixer's 0.5 pF and the gain trim's switches that are on, in proportion to the
+  trim's conductance. The chain's a1 was taken with the source straight on X1,
+  so the model takes D against its value at R_T = 0.
+- The phase trim's capacitance, with the output resistance r_out, adds its time
+  constant to the second stage's pole: tau2 = 1 / (2 pi f2) + r_out C_trim.
+
+The pair model bench (benches/pair_model.py) takes every parameter from block
+runs at the corner: the channel's stage, DAC and quantizer runs as for one
+channel, pga1's input impedance at 10 MHz, pga2's output resistance at each
+setting, the gain trim's conductance and pin capacitance with its leads at X1's
+level (twelve codes for the branches and four that check their sum, within
+0.002 %), and the phase trim's capacitance at each bit at the output common
+mode. It then runs the trim procedure's eleven decisions at
+30 dB in the model, through control_iq's table port, and on the transistors,
+one AC run of the whole pair for each decision, with Q's tone 0.3 dB above
+I's and 100 fF more on each of Q's outputs, the same in both. In the release
+run of commit a352ccc the model's codes equal the transistors' at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain code, model and transistors
+     - Phase code, model and transistors
+   * - tt
+     - 18 and 18
+     - 9 and 9
+   * - ss_cold
+     - 20 and 20
+     - 10 and 10
+   * - ss_hot
+     - 21 and 21
+     - 11 and 11
+   * - ff_cold
+     - 15 and 15
+     - 7 and 7
+   * - ff_hot
+     - 17 and 17
+     - 8 and 8
+
+The model's own trim steps at 30 dB, from the same block runs
+(pair_model_trims in the same run), are 0.017 to 0.038 dB for the gain trim
+pair at 1 MHz and 0.047 to 0.096 degrees for the phase trim pair at 10 MHz over
+the corners, against the trims' own rows of at most 0.05 dB and 0.12 degrees.
+
 Noise cost of the gain trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -487,54 +585,19 @@ input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out:
 tt, 72.4 and 66.2 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
 the trim costs 0.2 to 1.0 dB (both from the CI run of commit e7f00c5).
 
-Other figures of the pair
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Electrical characteristics of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the CI run of commit e7f00c5 (signoff/pair.toml, the five corners, each
-channel with its trims at both ends of their codes, the first stage extracted
-and the other blocks from their schematics):
+The table comes from the pair's sign-off run named in its first line, at the
+same five corners as the channel's. Each channel is simulated with its trims at
+both ends of their codes, the first stage extracted and the other blocks from
+their schematics. The matching rows use 8 fixed-seed mismatch samples at each
+slow corner and the offset row 10, with the codes found at 25 C and held at the
+corner. The trims' own rows come from the two trims alone into the first
+stage's input level and the channel's output load.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics_pair.rst
 
-   * - Figure
-     - Limit
-     - Worst
-     - Where
-   * - deviation of a 6 dB gain step from 6 dB
-     - at most 0.3 dB
-     - 0.073 dB
-     - ff_hot
-   * - -3 dB bandwidth at 30 dB, either channel
-     - at least 25 MHz
-     - 32.45 MHz
-     - ss_hot (43.85 MHz at tt)
-   * - THD at 0.4 Vppd output, 2 MHz, 30 dB
-     - at most -40 dBc
-     - -68.3 dBc
-     - ss_cold
-   * - phase margin, first stage's loops
-     - at least 45 degrees
-     - 50.6 degrees
-     - ff_hot
-   * - phase margin, second stage's loops, phase trim at its top
-     - at least 45 degrees
-     - 64.0 degrees
-     - ss_hot
-   * - phase margin, output common-mode loop, phase trim at its top
-     - at least 55 degrees
-     - 68.3 degrees
-     - ff_cold
-   * - supply power, both channels, one bias
-     - at most 12 mW
-     - 9.37 mW
-     - tt
-   * - whole pair in d_cosim: cycles, I and Q offset after trim
-     - 40 cycles, 20 mV
-     - 37 cycles, 2.7 and 3.7 mV
-     - all five corners
-
-One channel alone draws 4.73 mW in the same run.
-Crosstalk from I to Q through the shared bias, with I driven and Q quiet, is at
+One channel alone draws 4.73 mW (the channel's table). Crosstalk from I to Q through the shared bias, with I driven and Q quiet, is at
 the AC run's numerical floor (-298 dB) with ideal supplies; coupling through
 the supply and substrate is not modelled.
