@@ -333,22 +333,22 @@ def main():
     # MODEL AND TRANSISTORS
     model = model_codes(runner, path_i, path_q)
     search = runner.spice("search", search_deck(header, netlist, SETTINGS, imbalance_lines(), temperature=None))
-    model_codes, transistor_codes = [], []
+    model_found, transistor_found = [], []
     working = True
     for setting in SETTINGS:
         for kind in ("gain", "phase"):
             name = f"{kind}_code_g{setting}"
             figures[f"model_{name}"] = need(model, name)
             figures[f"transistor_{name}"] = need(search, name)
-            model_codes.append(figures[f"model_{name}"])
-            transistor_codes.append(figures[f"transistor_{name}"])
+            model_found.append(figures[f"model_{name}"])
+            transistor_found.append(figures[f"transistor_{name}"])
         working &= linear(search, setting, int(need(search, f"gain_code_g{setting}")),
                           int(need(search, f"phase_code_g{setting}")))
         figures[f"model_pretrim_gain_g{setting}_db"] = need(model, f"pretrim_gain_g{setting}_db")
         figures[f"model_pretrim_phase_g{setting}_deg"] = need(model, f"pretrim_phase_g{setting}_deg")
         figures[f"transistor_pretrim_gain_g{setting}_db"] = need(search, f"gain_trial_g{setting}_w32")
     figures["linear"] = int(working)
-    figures["code_error_lsb"] = code_error(model_codes, transistor_codes)
+    figures["code_error_lsb"] = code_error(model_found, transistor_found)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -582,8 +582,8 @@ mixer it grows with R_T, and R_T adds its own thermal noise. The pair's noise
 bench (.noise about the idle operating point, so an estimate) gives Q's
 input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out:
 65.9 nA with R_T at its highest (code 0) and 61.5 nA at its lowest (code 63) at
-tt, 72.4 and 66.2 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
-the trim costs 0.2 to 1.0 dB (both from the CI run of commit e7f00c5).
+tt, 72.4 and 66.1 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
+the trim costs 0.2 to 1.0 dB (both from the release runs of commit a352ccc).
 
 Electrical characteristics of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -417,6 +417,17 @@ The whole pair timed out in CI, then the chain bench
    most 15 % faster with the same answer, source stepping failed, and the
    transient operating point gave a different answer.
 
+Records beside a release run ran out of memory
+   One run of the whole pair holds about 2 GB. A 200-sample run of the iq bench
+   at -j 7 beside the three release runs (-j 5, 4 and 1) filled the machine's
+   24 GB: ngspice runs were killed for memory in both, and under that load the
+   pair's whole-pair bench ran past its 15 minutes at every corner, so the
+   pair's release run ended SIGNOFF FAIL. Its second run, alone at -j 8, ended
+   SIGNOFF OPEN with only the two out-of-reach rows (both in
+   runs/release_pair.txt). The records of the pair now run alone, and the
+   Makefile says why. The matching record of this release ran 60 samples a
+   corner (``make iq200 IQ_SAMPLES=60``) for the time left after the reruns.
+
 Model and logic
 ---------------
 

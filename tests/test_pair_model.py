@@ -255,5 +255,60 @@ class PairModel(unittest.TestCase):
         self.assertIn("cannot open", result.stdout + result.stderr)
 
 
+class Main(unittest.TestCase):
+    """The bench's main steps with the simulations replaced by known figures."""
+
+    def run_main(self, transistor_phase):
+        search = {"gain_code_g5": 18, "phase_code_g5": transistor_phase, "own_q_g5_db": 30.0,
+                  "own_i_g5_db": 30.1, "ocm_q_g5_mv": 4.0, "ocm_i_g5_mv": 4.0, "gain_trial_g5_w32": 0.3,
+                  "gain_trial_g5_w16": -0.05, "phase_trial_g5_w16": -0.45, "phase_trial_g5_w8": 0.1}
+        model = {"gain_code_g5": 18, "phase_code_g5": 9, "pretrim_gain_g5_db": 0.31, "pretrim_phase_g5_deg": -0.38}
+        saved = {name: getattr(pair_model, name) for name in ("characterise", "trims", "Runner", "model_steps",
+                                                              "model_codes")}
+
+        class Runner:
+            def __init__(self, root, folder):
+                self.root, self.folder = root, folder
+
+            def spice(self, name, deck):
+                return search
+
+        pair_model.characterise = lambda runner, header, netlist, vdd: ({"a1_x1": 1.0}, {}, {})
+        pair_model.trims = lambda runner, header, netlist, vdd, runs: ({"g_base": 0.01}, {})
+        pair_model.Runner = Runner
+        pair_model.model_steps = lambda runner, path_i, path_q: {"gain_step_max_db": 0.03}
+        pair_model.model_codes = lambda runner, path_i, path_q: model
+        environment = {"SIGNOFF_DIR": tempfile.mkdtemp(), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                       "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+        saved_environment = dict(os.environ)
+        os.environ.update(environment)
+        printed = []
+        try:
+            import builtins
+            original = builtins.print
+            builtins.print = lambda *args, **kwargs: printed.append(" ".join(str(a) for a in args))
+            try:
+                pair_model.main()
+            finally:
+                builtins.print = original
+        finally:
+            for name, value in saved.items():
+                setattr(pair_model, name, value)
+            os.environ.clear()
+            os.environ.update(saved_environment)
+            shutil.rmtree(environment["SIGNOFF_DIR"])
+        return read_values("\n".join(printed))
+
+    def test_codes_compared(self):
+        figures = self.run_main(transistor_phase=12)
+        self.assertEqual(figures["code_error_lsb"], 3)
+        self.assertEqual(figures["model_phase_code_g5"], 9)
+        self.assertEqual(figures["transistor_phase_code_g5"], 12)
+        self.assertEqual(figures["linear"], 1)
+
+    def test_equal_codes(self):
+        self.assertEqual(self.run_main(transistor_phase=9)["code_error_lsb"], 0)
+
+
 if __name__ == "__main__":
     unittest.main()

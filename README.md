@@ -102,24 +102,29 @@ pair model (benches/logic_iq_tb.sv) and goes through the same flow script.
 ## Results
 
 The tables are signoff's spec tables (build/signoff/NAME/spec/table.md) from
-`.ci/run` of commit b42e35e on a fresh clone with an empty HOME on 2026-12-21
-(the CI runs of e7f00c5 and a2417ba, with the same circuits and benches, gave
-the same tables). That run took 32 minutes on 8 cores (1932 s) and ended SIGNOFF PASS
-for signoff/varbic.toml and signoff/pga1.toml and SIGNOFF OPEN for
-signoff/pair.toml, whose only open rows are the two matching rows of
-signoff/pending; every planted fault was caught. Worst is the worst
-over the row's corners (or over the samples, for the mismatch rows); Least and
-Greatest span them. Every bench simulates the pga1 netlist extracted from the
-current layout and the other blocks from their schematics, so signoff labels
-those figures "on the schematic". doc/datasheet.rst gives the channel's figures
-at each corner.
+`signoff run --release` of commit a352ccc on a fresh clone beside the shared
+folder with an empty HOME, on 2026-12-21. The verdict lines of each release
+run are in runs/release_NAME.txt, failures too. signoff/varbic.toml and
+signoff/pga1.toml ended SIGNOFF PASS, and signoff/pair.toml SIGNOFF OPEN, whose
+only open rows are the two matching rows of signoff/pending, listed as out of
+reach with their three attempts; every planted fault was caught. The pair's
+first release run failed: it ran beside the other two and beside a 200-sample
+run of the matching bench, one matching sample's ngspice was killed for memory,
+and the whole-pair bench ran past its 15 minutes at every corner. Its second
+run, alone at -j 8, took 26 minutes. Worst is the worst over the row's corners
+(or over the samples, for the mismatch rows); Least and Greatest span them.
+Every bench simulates the pga1 netlist extracted from the current layout and
+the other blocks from their schematics, so signoff labels those figures "on
+the schematic". doc/datasheet.rst gives both tables at each corner.
 
 ### The channel
 
 The model's row compares the model's code with the transistors' search; the
 logic and flow rows come from Icarus and the OpenROAD flow. signoff/pga1.toml
 passed in the same run: DRC clean, LVS matched, and pga1's own gain steps on the
-extracted netlist. Against the table of the previous release (commit 4094919),
+extracted netlist. This table is the same, figure for figure, as those of the
+CI runs of commits e7f00c5, b42e35e and a2417ba. Against the table of the
+previous release (commit 4094919),
 the first stage's higher input level (doc/design_review.rst, R14) took the
 worst gain step from 0.131 to 0.073 dB and pga1's least phase margin from 54.2
 to 58.4 degrees, the bandwidth from 32.7 to 32.6 MHz at ss_hot and from 44.3 to
@@ -172,11 +177,14 @@ power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
 
 ### The I/Q pair
 
-In this run the gain matching row misses at ss_cold and the phase matching row
-at both slow corners, one sample of 8 each time; their 40-sample records
-(`make pair40`) and the three attempts are in signoff/pending. The crosstalk
-row is the numerical floor of an AC run through the shared bias with ideal
-supplies.
+The gain matching row misses at ss_cold and the phase matching row at both slow
+corners, one sample of 8 each time; their 40-sample records (`make pair40`)
+and the three attempts are in signoff/pending. The model's row compares the
+codes of the trim procedure at 30 dB in the model and on the transistors at
+every corner (the run's text of that row said "at 0 and 30 dB"; the bench
+compares at 30 dB alone, and the row's wording was corrected after the run).
+The crosstalk row is the numerical floor of an AC run through the shared bias
+with ideal supplies.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -194,6 +202,17 @@ supplies.
 | Standard deviation of the gain mismatch before trim at 30 dB, 1 MHz, 25 C, reported only | no limit | 0.14292 | dB | ss_cold, sigma of 8 samples | 0.14292 | 0.14292 | measured on the schematic (stretch) |
 | Standard deviation of the phase mismatch before trim at 30 dB, 10 MHz, 25 C, reported only | no limit | 0.18915 | deg | ss_cold, sigma of 8 samples | 0.18915 | 0.18915 | measured on the schematic (stretch) |
 | Image rejection after trim, each sample's worst from 1 to 25 MHz over the settings, reported only | no limit | 41.349 | dB | ss_cold sample 1 | 41.349 | 59.223 | measured on the schematic (stretch) |
+| Pair model's gain and phase trim codes against the transistors' search at 30 dB, Q's tone 0.3 dB above I's and 100 fF more on each of Q's outputs | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| In the transistors' search of pair_model_code both channels work at mid-scale and the first step of each trim is 0.5 to 2 times its nominal size | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Largest step of the gain trim pair in the model at 30 dB, 1 MHz, Q at a code and I at its complement, from the block runs' branch conductances | at most 0.05 | 0.038431 | dB | ss_hot | 0.025494 | 0.038431 | met on the schematic |
+| Smallest step of the gain trim pair in the model; positive, so the model's six-decision search is monotonic | at least 0.005 | 0.016708 | dB | ff_cold | 0.016708 | 0.025615 | met on the schematic |
+| Largest step of the phase trim pair in the model at 30 dB, 10 MHz, from the block runs' bit capacitances | at most 0.12 | 0.095559 | deg | ss_hot | 0.046743 | 0.095559 | met on the schematic |
+| Smallest step of the phase trim pair in the model; positive, so the model's five-decision search is monotonic | at least 0.02 | 0.046739 | deg | ff_cold | 0.046739 | 0.095546 | met on the schematic |
+| Failed checks of the self-checking bench around the pair's model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs of the pair's logic unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the pair's logic at the slow and fast corners, 5% derate, routed | at least 0 | 15.904 | ns | tt | 15.904 | 15.904 | met |
+| Worst hold slack of the pair's logic at the slow and fast corners, 5% derate, routed | at least 0 | 0.1167 | ns | tt | 0.1167 | 0.1167 | met |
+| Routing and antenna violations of the pair's logic after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Share of samples whose trimmed output offset at 30 dB is at most 20 mV with the gain code at 0 and at 63, each code found at 25 C by an eight-step DC search with that gain code in place | at least 0.95 | 1 |  | ss_cold, mean of 10 samples | 1 | 1 | met on the schematic |
 | Every sample of the pair's offset run is a working amplifier at both gain codes, at 25 C and at the corner | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
 | Largest step of the gain trim pair, Q at a code and I at its complement, from the two trims alone into the first stage's input level | at most 0.05 | 0.038517 | dB | ss_hot | 0.025718 | 0.038517 | met on the schematic |
@@ -248,6 +267,10 @@ signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
 its own bench. `make flow` runs the flow of control into build/flow and of
 control_iq into build/flow_iq, and prints their slacks and violations.
 
+`make release` runs `signoff run --release` on every configuration, on the same
+shares of the cores as `make signoff`, and keeps each log's verdict lines in
+runs/release_NAME.txt, failures too.
+
 These are the recorded runs, too long for CI; their results are in runs/,
 failures too:
 
@@ -260,7 +283,7 @@ failures too:
 | `make gain40` | the gain bench with 40 samples at tt, ss_hot and ff_hot, and its per-sample steps |
 | `make pair40` | the pair's matching (iq) and offset benches with 40 samples at ss_cold and ss_hot, against CI's 8 and 10, with per-sample figures |
 | `make iq-attempts` | the samples of `make pair40` that missed in iq, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider, one record each |
-| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot, with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB |
+| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot (IQ_SAMPLES sets fewer, and the files carry the count), with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB |
 | `make pair-model-records` | the pair model's block runs at tt, ss_cold and ss_hot, and its gain and phase trims at every setting over 1,000 draws from the 200-sample spread |
 
 `make model-records` also writes model/typical.txt (`make model-typical`), the
