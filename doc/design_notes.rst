@@ -505,3 +505,14 @@ The pair model spent its time in exponentials
    The model now recomputes the trims' shares and the poles' step factors only
    when a code, a setting or the load changes, which gave the same codes and
    residues three times faster; the single channel's trim codes are unchanged.
+
+The pair model bench failed in CI after a clean-up
+   The bench was changed to compare its codes with the model bench's own
+   function, and the list that collected the model's codes took the name of the
+   function that runs the model's search. Python then took that name as a local
+   for the whole of main, and every corner of pair_model failed with
+   UnboundLocalError in the CI run of commit 9af7fe2; the unit tests had covered
+   the bench's pieces but not its main. The list has its own name, and a test
+   now runs the bench's main steps with the simulations replaced by known
+   figures.
+
