@@ -429,41 +429,66 @@ does not correct it.
 Matching of the pair
 ~~~~~~~~~~~~~~~~~~~~
 
-Before trim, Q against I at 30 dB and 25 C has a sigma of 0.19 dB at 1 MHz and
-0.21 degrees at 10 MHz (40 mismatch samples at ss, ``make pair40``,
-runs/iq40.txt). The trim procedure above, run by the iq bench on every sample at
-25 C and at every setting, leaves the pair within about 0.03 dB and 0.2 degrees
-at 25 C from 1 to 25 MHz. At the corner's temperature, with the codes held, the
-pair drifts away from that:
+Before trim, Q against I at 25 C has a sigma of 0.14 to 0.18 dB at 1 MHz and
+0.15 to 0.20 degrees at 10 MHz over the six settings, the largest at 30 dB (60
+mismatch samples at ss, ``make iq200 IQ_SAMPLES=60``, runs/iq60.txt, with the
+per-sample figures in runs/iq60_ss_cold.csv and runs/iq60_ss_hot.csv). The trim procedure above, run
+by the iq bench on every sample at 25 C and at every setting, leaves the pair
+within about 0.03 dB and 0.2 degrees at 25 C from 1 to 25 MHz. At the corner's
+temperature, with the codes held, the pair drifts away from that:
 
 .. list-table::
    :header-rows: 1
 
-   * - 40 samples, every setting, 1 to 25 MHz
+   * - 60 samples, every setting, 1 to 25 MHz
      - ss_cold (-40 C)
      - ss_hot (125 C)
    * - gain mismatch within 0.1 dB
-     - 36 of 40, worst 0.179 dB
-     - 39 of 40, worst 0.126 dB
+     - 55 of 60, worst 0.180 dB
+     - 58 of 60, worst 0.126 dB
    * - phase mismatch within 0.5 degrees
-     - 35 of 40, worst 0.89 degrees
-     - 34 of 40, worst 0.71 degrees
+     - 53 of 60, worst 0.89 degrees
+     - 51 of 60, worst 0.71 degrees
    * - image rejection, worst sample
-     - 39.7 dB
+     - 39.6 dB
      - 41.1 dB
    * - image rejection, median sample
-     - 50.6 dB
-     - 49.6 dB
+     - 50.4 dB
+     - 49.1 dB
 
-The pair therefore misses its matching rows (at most 0.1 dB and 0.5 degrees in
-38 of 40 samples); both stand in signoff/pending. Judged at 25 C, the samples
-that miss are within 0.031 dB and 0.19 degrees, so the trims do their work and
-the misses are each channel's own drift between the trim and the corner. At
-ss_cold most of it comes from the second stage's PMOS switches in R_E and R_F,
-which have only 0.23 V of overdrive at -40 C: with them four times wider, the
-two worst ss_cold samples come within 0.065 dB and 0.3 degrees. The phase
-drift at ss_hot (0.5 degrees at 25 MHz in the worst sample) does not follow
-those switches (runs/iq_attempt_at25c.txt, runs/iq_attempt_literal.txt and runs/iq_attempt_wide.txt).
+.. image:: iq_mismatch.png
+
+.. image:: image_rejection.png
+
+The curves (``make plots-pair``, from the same run) show that the gain
+mismatch after trim is nearly flat over frequency, while the phase mismatch
+grows with it, as a difference of delay does, so the misses of the phase row
+are at the top of the band. The pair therefore misses its matching rows (at
+most 0.1 dB and 0.5 degrees in 95 % of samples); both stand in signoff/pending
+as out of reach. Judged at 25 C, the samples that miss are within 0.031 dB and
+0.19 degrees, so the trims do their work and the misses are each channel's own
+drift between the trim and the corner. At ss_cold most of it comes from the
+second stage's PMOS switches in R_E and R_F, which have only 0.23 V of
+overdrive at -40 C: with them four times wider, the two worst ss_cold samples
+come within 0.065 dB and 0.3 degrees. The phase drift at ss_hot (0.5 degrees
+at 25 MHz in the worst sample) does not follow those switches
+(runs/iq_attempt_at25c.txt, runs/iq_attempt_literal.txt and
+runs/iq_attempt_wide.txt).
+
+The pair model shows what the trims themselves leave when there is no drift
+(``make pair-model-records``, runs/pair_model_draws.txt). 1,000 draws of the
+twelve pre-trim figures (gain and phase at each setting), from the means and
+covariance of the 60 samples, go into Q's tone and output load. The model then
+runs the trim procedure through control_iq's table port at every setting and
+is judged from 1 to 25 MHz in the same model. With the block runs' parameters
+at tt, ss_cold and ss_hot, 999, 1,000 and 999 of the 1,000 draws end within
+both limits at every setting, with worst residues of 0.081, 0.075 and 0.107 dB
+and 0.18, 0.23 and 0.26 degrees and a worst image rejection of 46.5, 47.3 and
+43.9 dB. Both misses are the same draw, the largest gain mismatch of the 1,000:
+at tt its 30 dB gain code ends at 0, the end of the trim's range, and at ss_hot
+it is 0.107 dB off at 18 dB. So the trims' steps and ranges meet the limits in
+all but the largest draw, and the misses of the transistor runs above come from
+the drift between 25 C and the corner, which the model leaves out.
 
 Offset of the pair
 ~~~~~~~~~~~~~~~~~~
@@ -598,6 +623,7 @@ stage's input level and the channel's output load.
 
 .. include:: characteristics_pair.rst
 
-One channel alone draws 4.73 mW (the channel's table). Crosstalk from I to Q through the shared bias, with I driven and Q quiet, is at
+One channel alone draws 4.73 mW (the channel's table). Crosstalk from I to Q
+through the shared bias, with I driven and Q quiet, is at
 the AC run's numerical floor (-298 dB) with ideal supplies; coupling through
 the supply and substrate is not modelled.

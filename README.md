@@ -178,8 +178,10 @@ power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
 ### The I/Q pair
 
 The gain matching row misses at ss_cold and the phase matching row at both slow
-corners, one sample of 8 each time; their 40-sample records (`make pair40`)
-and the three attempts are in signoff/pending. The model's row compares the
+corners, one sample of 8 each time; their 60-sample record (`make iq200
+IQ_SAMPLES=60`, runs/iq60.txt: 55 and 58 of 60 samples within 0.1 dB, 53 and 51
+within 0.5 degrees at ss_cold and ss_hot) and the three attempts are in
+signoff/pending, the rows listed as out of reach. The model's row compares the
 codes of the trim procedure at 30 dB in the model and on the transistors at
 every corner (the run's text of that row said "at 0 and 30 dB"; the bench
 compares at 30 dB alone, and the row's wording was corrected after the run).
@@ -251,21 +253,15 @@ d_cosim smoke deck) beside `signoff run` on every configuration in signoff/.
 The pair's configuration, signoff/pair.toml, carries its own rows (kind models,
 the channel's five corners). `make test` runs it beside the channel's two.
 
-CI's time: the three configurations run side by side, each on its own share of
-the 8 cores (`make signoff`: 5 for the pair, 4 for the channel, 1 for pga1), so
-that no run waits for a core and the benches' time-outs hold. `.ci/run` of
-commit b42e35e took 32 minutes (1932 s) and of commit a2417ba, whose Makefile
-builds the same shares another way, 26 minutes (1587 s) on 8 cores, within the
-40 that CI aims at; with every configuration at -j 8 it took 38. The pair's work is 126 CPU minutes and the channel's 107
-(`make signoff` with 4 cores each, 32 minutes); the pair's matching samples,
-its whole-pair runs in d_cosim and the channel's offset samples take most of
-it. Each mismatch bench runs fewer samples in CI than in its record
-(`make offset200`, `make pair40`).
-
-`make layout` writes build/gds/pga1.gds, which is never committed;
-signoff/pga1.toml checks its DRC and LVS and simulates the extracted netlist on
-its own bench. `make flow` runs the flow of control into build/flow and of
-control_iq into build/flow_iq, and prints their slacks and violations.
+CI's time: the three configurations run side by side on the 8 cores (`make
+signoff`: -j 6 for the pair, 4 for the channel, 1 for pga1), and the project's
+own tests beside them. `.ci/run` of commit 9af7fe2 took 43 minutes (2582 s) on 8 cores and failed at the pair's model bench, whose fix is in doc/design_notes.rst. The pair's work grew with its model bench
+(one transistor search at 30 dB at every corner), the trims' short bench, the
+flow of control_iq and the planted faults, and eight ngspice runs at once each
+take about 1.4 times as long as one alone, so the 40 minutes that CI aims at
+are no longer met; `.ci/run` of commit b42e35e, before these benches, took 32
+minutes. Each mismatch bench runs fewer samples in CI than in its record
+(`make offset200`, `make pair40`, `make iq200`).
 
 `make release` runs `signoff run --release` on every configuration, on the same
 shares of the cores as `make signoff`, and keeps each log's verdict lines in
@@ -283,7 +279,7 @@ failures too:
 | `make gain40` | the gain bench with 40 samples at tt, ss_hot and ff_hot, and its per-sample steps |
 | `make pair40` | the pair's matching (iq) and offset benches with 40 samples at ss_cold and ss_hot, against CI's 8 and 10, with per-sample figures |
 | `make iq-attempts` | the samples of `make pair40` that missed in iq, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider, one record each |
-| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot (IQ_SAMPLES sets fewer, and the files carry the count), with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB |
+| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot (IQ_SAMPLES sets fewer, and the files carry the count), with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB. The record in runs/ has 60 samples a corner (runs/iq60*), which was what the time allowed |
 | `make pair-model-records` | the pair model's block runs at tt, ss_cold and ss_hot, and its gain and phase trims at every setting over 1,000 draws from the 200-sample spread |
 
 `make model-records` also writes model/typical.txt (`make model-typical`), the
@@ -312,6 +308,7 @@ missing. signoff runs KLayout, Magic and Netgen for the layout's checks.
 ## Documents
 
 - doc/datasheet.rst: pins, operating conditions, the electrical characteristics
-  at each corner, the trim procedure, noise, start-up, the logic and the model.
+  at each corner, the trim procedure, noise, start-up, the logic and the model,
+  for the channel and for the pair.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_notes.rst: each design failure met, with cause and fix.
