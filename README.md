@@ -255,7 +255,7 @@ the channel's five corners). `make test` runs it beside the channel's two.
 
 CI's time: the three configurations run side by side on the 8 cores (`make
 signoff`: -j 6 for the pair, 4 for the channel, 1 for pga1), and the project's
-own tests beside them. `.ci/run` of commit 9af7fe2 took 43 minutes (2582 s) on 8 cores and failed at the pair's model bench, whose fix is in doc/design_notes.rst. The pair's work grew with its model bench
+own tests beside them. `.ci/run` of commit 1fe4f06 on a fresh clone with an empty HOME took 44 minutes (2638 s) on 8 cores and ended SIGNOFF PASS for the channel and pga1 and SIGNOFF OPEN for the pair, with only the two out-of-reach rows open, every fault caught; the commits after it change only documents, records and the wording of the two reasons in signoff/pending. The run of commit 9af7fe2 before it took 43 minutes and failed at the pair's model bench, whose fix is in doc/design_notes.rst. The pair's work grew with its model bench
 (one transistor search at 30 dB at every corner), the trims' short bench, the
 flow of control_iq and the planted faults, and eight ngspice runs at once each
 take about 1.4 times as long as one alone, so the 40 minutes that CI aims at
