@@ -18,7 +18,9 @@ PHASE_LIMIT_DEG = 0.5
 CM_LIMIT_MV = 100
 GAIN_WINDOW_DB = 2.0  # each channel's own gain about 6.02 dB a setting
 
-OPTIONS = "option klu rshunt=1e12 keepopinfo"
+# itl2: each gmin step of an operating point gives up after 15 iterations, not 50,
+# and takes a smaller step: about half the iterations on the pair, the same solution
+OPTIONS = "option klu rshunt=1e12 keepopinfo itl2=15"
 
 CIRCUIT = """VARBIC I/Q pair, {part}
 .include {header}
@@ -27,6 +29,7 @@ CIRCUIT = """VARBIC I/Q pair, {part}
 .include benches/lib/pair_fixture.inc
 .include benches/lib/pair.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_pair.inc
 .include benches/lib/pair_codes.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5

@@ -2,6 +2,7 @@ VARBIC input-referred noise at 30 dB
 .include circuits/chain.spice
 .include benches/lib/fixture.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_chain.inc
 .include benches/lib/code.inc
 .include benches/lib/chain.inc
 .include benches/lib/gaincode.inc
@@ -17,6 +18,9 @@ btemp celsius 0 v = temper
 
 .control
 set num_threads=1
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option itl2=15
 * ngspice has no periodic noise analysis, so this is .noise about the idle
 * operating point, with the quantizer neither auto-zeroing nor strobing: an
 * estimate for the clocked circuit.

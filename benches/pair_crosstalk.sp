@@ -3,6 +3,7 @@ VARBIC pair crosstalk from I into Q at 30 dB
 .include benches/lib/pair_fixture.inc
 .include benches/lib/pair.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_pair.inc
 .include benches/lib/pair_codes.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5
@@ -13,7 +14,9 @@ iin_i inn_i inp_i dc 0 ac 1
 
 .control
 set num_threads=1
-option klu rshunt=1e12
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option klu rshunt=1e12 itl2=15
 
 * A small-signal run, so the ratio holds at any level within I's linear range
 * (0.4 Vppd at 2 MHz included). The supply, ground, iref and every digital

@@ -2,6 +2,7 @@ VARBIC pair first-stage loops, Q channel, both trim ends
 .include circuits/pair.spice
 .include benches/lib/pair_fixture.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_pair_open.inc
 .include benches/lib/pair_codes.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5
@@ -22,7 +23,9 @@ xpair vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q iref en
 
 .control
 set num_threads=1
-option klu rshunt=1e12
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option klu rshunt=1e12 itl2=15
 * Setting 5 alone. It gives the channel's lowest margin (common mode) at
 * every corner, and a sweep of the pair over 0, 1, 2 and 5 at both trim ends
 * found 0, 1 and 2 no lower at any corner, their common-mode margins within

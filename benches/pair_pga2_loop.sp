@@ -2,6 +2,7 @@ VARBIC pair second-stage loops, Q channel, phase trim at its top end
 .include circuits/pair.spice
 .include benches/lib/pair_fixture.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_pair_open.inc
 .include benches/lib/pair_codes.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5
@@ -22,7 +23,9 @@ xpair vdd 0 inp_i inn_i inp_q inn_q outp_i outn_i outp_q outn_q iref en
 
 .control
 set num_threads=1
-option klu rshunt=1e12
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option klu rshunt=1e12 itl2=15
 * Settings 0 and 5 only. Setting 5 gives the channel's lowest margin (common
 * mode) at four corners and 0 (differential) at ff_hot, and a sweep of the
 * pair over 0, 3, 4 and 5 at both trim ends found 3 and 4 higher at every

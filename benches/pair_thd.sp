@@ -3,6 +3,7 @@ VARBIC pair distortion at 0.4 Vppd, 2 MHz, 30 dB, both trim ends
 .include benches/lib/pair_fixture.inc
 .include benches/lib/pair.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_pair.inc
 .include benches/lib/pair_codes.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5
@@ -11,7 +12,9 @@ iin_q inn_q inp_q dc 0 ac 1 sin(0 1u 2meg)
 
 .control
 set num_threads=1
-option klu rshunt=1e12
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option klu rshunt=1e12 itl2=15
 save outp_i outn_i outp_q outn_q vdd
 
 * TRIM ENDS

@@ -3,12 +3,16 @@ VARBIC supply power at every gain setting
 .include benches/lib/fixture.inc
 .include benches/lib/chain.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_chain.inc
 .include benches/lib/code.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 pwl(0 0 400n 0 401n 1 800n 1 801n 2 1200n 2 1201n 3 1600n 3 1601n 4 2000n 4 2001n 5)
 
 .control
 set num_threads=1
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option itl2=15
 save vdd i(vdd)
 tran 1n 2.4u
 let worst = 0

@@ -3,6 +3,7 @@ VARBIC distortion at 0.4 Vppd, 2 MHz, 30 dB
 .include benches/lib/fixture.inc
 .include benches/lib/chain.inc
 .include benches/lib/static.inc
+.include benches/lib/idle_chain.inc
 .include benches/lib/code.inc
 .include benches/lib/gaincode.inc
 vgcode gcode 0 5
@@ -10,6 +11,9 @@ iin inn inp dc 0 ac 1 sin(0 1u 2meg)
 
 .control
 set num_threads=1
+* each gmin step of an operating point gives up after 15 iterations, not 50, and
+* takes a smaller step: about a third fewer iterations, the same solution
+option itl2=15
 
 * INPUT FOR 0.4 VPPD
 ac lin 1 2meg 2meg

@@ -516,3 +516,42 @@ The pair model bench failed in CI after a clean-up
    now runs the bench's main steps with the simulations replaced by known
    figures.
 
+
+The quantizers' idle state was left to the solver
+   With az and strobe held low, the quantizer's arming latch (set by the first
+   az pulse after enable, then held) and its SR latch (the last decision) are
+   bistable. Every AC and transient bench with static inputs solved its
+   operating point from scratch, so each latch landed on either side, or on the
+   metastable point between, wherever the solver's path led. Armed, the input
+   switches join the coupling capacitors to the channel's outputs; unarmed, the
+   plates sit at ocm. The same before-trim deck of the matching bench (ss_cold
+   sample 1, at 25 C) run with two iteration limits gave two different points
+   at 30 dB: I's arming latch unarmed in one and at its metastable point (0.79 V,
+   input switches on) in the other, Q's at its metastable point (0.74 V) in both
+   and Q's SR latch on opposite sides, and the phase of Q against I at 10 MHz
+   moved by 0.067 degrees, about one phase code. The
+   benches now hold both latches of each quantizer as they are in use after a
+   trim, armed and holding 0, by sources on the two nodes (benches/lib/idle_*.inc);
+   each source carries only leakage (about 10 pA), and with them the operating
+   point no longer depends on the solver's path (under 25 nV between limits).
+   A unit test walks each held node's path through the bench's instances, so a
+   hold on a node the circuit lacks, which ngspice would take as a new node,
+   fails. In the first runs with the holds, the gain, bandwidth, THD and loop
+   figures at one corner each were unchanged to the printed digits; the matching
+   bench's phase codes moved by one in some settings. The DC benches (offset,
+   pair offset) are left as they were: the quantizer's inputs are capacitively
+   coupled, so its state does not reach their figures.
+
+Operating points spent their iterations in failed gmin steps
+   Each operating point of the pair or the channel from scratch fails direct
+   Newton and ends in dynamic gmin stepping: about 1,100 iterations of 10 ms for
+   the pair, 800 for the channel. In one point of the pair eight of its 43 gmin
+   steps failed, each only after the full 50 iterations of itl2, before a
+   smaller step was tried. On the matching bench's before-trim deck (nine points
+   of the pair, quantizers held, four runs side by side) itl2 at 15 or 20 took
+   82 s against 142 s, with every printed figure the
+   same; on the channel's first-stage loop bench (16 points) itl2=15 needed 9,168
+   iterations against 12,780, where 10, 20 and 30 needed 10,004, 11,548 and
+   11,736. The AC and transient benches of the pair and of the channel, and the
+   matching bench, set itl2=15. The benches with DC sweeps, which itl2 also
+   bounds, are left as they were.
