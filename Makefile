@@ -67,15 +67,18 @@ test-decks: cosim
 
 # SIGN-OFF
 # every configuration in signoff/, the included limits aside. They run side by
-# side, each on its share of CI's 8 cores (-j). The shares add up to a little
-# more than 8, so that no core idles while pga1's short run ends, but not so much
-# that the benches' time-outs (the chain's 10 minutes a corner) are at risk: with
-# -j 8 each, 24 runs shared 8 cores and the chain bench timed out once. The
-# pair's work is the larger (about 170 against 107 CPU minutes), and each of its
-# whole-pair runs holds about 2 GB. Each log is printed whole once all have ended.
+# side, each on its share of CI's 8 cores (-j). The shares add up to more than 8
+# (13 runs at most), so that no core idles while one configuration is in its
+# short runs of planted faults or pga1 ends: with -j 6 for the pair and 4 for the
+# channel, both fault stages and the channel's last runs left three to six cores
+# idle for about five minutes. The time-outs stay clear at 1.6 runs a core: the
+# whole pair in d_cosim takes about 5 of its 15 minutes a corner on a core of
+# its own. A whole-pair mismatch run holds about 2 GB and the whole channel in
+# d_cosim 0.9 GB, so twelve runs stay within the 24 GB. Each log is printed
+# whole once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS_pair ?= 6
-SIGNOFF_JOBS_varbic ?= 4
+SIGNOFF_JOBS_varbic ?= 6
 SIGNOFF_JOBS_pga1 ?= 1
 # config:jobs for each configuration; one without a share stops make before any starts
 SHARES = $(foreach config,$(CONFIGS),$(config):$(or $(SIGNOFF_JOBS_$(basename $(notdir $(config)))),$(error no share of the cores for $(config))))

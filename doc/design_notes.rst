@@ -555,3 +555,26 @@ Operating points spent their iterations in failed gmin steps
    11,736. The AC and transient benches of the pair and of the channel, and the
    matching bench, set itl2=15. The benches with DC sweeps, which itl2 also
    bounds, are left as they were.
+
+The trim transients stepped at 1 ns where nothing moved
+   The whole channel and the whole pair in d_cosim ran `tran 1n ... uic`, and
+   ngspice caps its step at the print step when no maximum is given: 6,887 of
+   the pair's 9,694 time points (tt) were at that 1 ns cap, between clock edges
+   where the error control would have taken longer steps. With a 5 ns cap the
+   pair took 5,114 points and the channel 4,942 against 10,135, about half the
+   time. The codes, the trim cycles and the table were the same at tt and
+   ss_cold (pair) and at tt and ff_hot (channel); the offsets moved by at most
+   7 uV, the output common mode (a 200 ns average) by 0.07 mV at tt and by
+   0.91 mV at ss_cold (18.68 against 19.59 mV, limit 50 mV), and the DAC's
+   excursion by 6.1 mV at tt (140.1 against 134.0 mV, limit 300 mV) and by
+   -1.9 mV at ff_hot. Both trim benches use the 5 ns cap; the CI run after it
+   is the check at the other corners.
+
+CI went past its 40 minutes
+   With the pair's benches added, `.ci/run` took 44 minutes here and 47 on CI's
+   machine. The three configurations ran on shares of 6, 4 and 1 runs: while
+   one configuration was in its planted-fault stage (one or two runs, about
+   five minutes) or the channel in its last runs, the other could not take the
+   idle cores. The release run of commit eec3bb0 (quantizers held, itl2=15)
+   still took 42.5 minutes, the channel's share the last to end. The trim
+   transients' 5 ns cap and shares of 6 and 6 are what followed.

@@ -46,7 +46,9 @@ xnext next ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0 code_bits
 set num_threads=1
 option noinit
 save vdd inp inn outp outn trim trim_done code next i(vdd)
-tran 1n 8.2u uic
+* steps up to 5 ns where the error control allows: half the time points of a 1 ns
+* cap, with the same codes and offsets within 7 uV at tt and one more corner
+tran 1n 8.2u 0 5n uic
 
 let half = v(vdd)[0]/2
 
