@@ -72,8 +72,8 @@ test-decks: cosim
 # short runs of planted faults or pga1 ends: with -j 6 for the pair and 4 for the
 # channel, both fault stages and the channel's last runs left three to six cores
 # idle for about five minutes. The time-outs stay clear at 1.6 runs a core: the
-# whole pair in d_cosim takes about 5 of its 15 minutes a corner on a core of
-# its own. A whole-pair mismatch run holds about 2 GB and the whole channel in
+# whole pair in d_cosim took 5.8 of its 15 minutes a corner beside eight other
+# runs. A whole-pair mismatch run holds about 2 GB and the whole channel in
 # d_cosim 0.9 GB, so twelve runs stay within the 24 GB. Each log is printed
 # whole once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -207,7 +207,7 @@ pair40: cosim layout
 
 # MATCHING, 200 SAMPLES
 # The iq bench alone at both slow corners, for the datasheet's spread and the
-# model's draws; about 2.5 CPU minutes a sample. Each run of the whole pair holds
+# model's draws; about 2 minutes a sample, seven side by side. Each run of the whole pair holds
 # about 2 GB, so it runs alone: beside a sign-off run on 24 GB, ngspice runs were
 # killed for memory. IQ_SAMPLES sets a shorter record, and the files carry its
 # count (runs/iqN.txt).

@@ -561,8 +561,10 @@ The trim transients stepped at 1 ns where nothing moved
    ngspice caps its step at the print step when no maximum is given: 6,887 of
    the pair's 9,694 time points (tt) were at that 1 ns cap, between clock edges
    where the error control would have taken longer steps. With a 5 ns cap the
-   pair took 5,114 points and the channel 4,942 against 10,135, about half the
-   time. The codes, the trim cycles and the table were the same at tt and
+   pair took 5,114 points and the channel 4,942 against 10,135. Beside other
+   runs (about nine on the 8 cores), the pair at tt took 5.8 minutes and at
+   ss_cold 5.6, against 9.1 and 8.8 in the release run (about eleven runs), and
+   the channel at ff_hot 1.7 against 6.1. The codes, the trim cycles and the table were the same at tt and
    ss_cold (pair) and at tt and ff_hot (channel); the offsets moved by at most
    7 uV, the output common mode (a 200 ns average) by 0.07 mV at tt and by
    0.91 mV at ss_cold (18.68 against 19.59 mV, limit 50 mV), and the DAC's
