@@ -100,6 +100,22 @@ def image_rejection_db(gain_db, phase_deg):
     return 10 * math.log10((1 + cross + ratio ** 2) / rejected)
 
 
+def departures(values, points):
+    """The largest departure of either channel's own gain from 6.02 dB a setting (dB) and of its
+    output common mode from VDD/2 (mV, magnitude) over the (label, setting) points of a run."""
+    gain = [abs(need(values, f"own_{channel}_{label}_db") - 6.02 * setting)
+            for label, setting in points for channel in ("q", "i")]
+    common = [abs(need(values, f"ocm_{channel}_{label}_mv")) for label, _ in points for channel in ("q", "i")]
+    return max(gain), max(common)
+
+
+def channels_work(values, points):
+    """Both channels working at each point: own gain within GAIN_WINDOW_DB, common mode within
+    CM_LIMIT_MV."""
+    gain, common = departures(values, points)
+    return gain <= GAIN_WINDOW_DB and common <= CM_LIMIT_MV
+
+
 def in_range(codes, gain_span_db, phase_step_deg):
     """Codes off both ends, and each trim moving by 0.5 to 2 times its nominal size in this sample."""
     inside = all(0 < gain < 63 and 0 < phase < 31 for gain, phase in codes)
@@ -213,9 +229,9 @@ echo "phase_code_g{setting} = $phase"
 
 def check_deck(header, netlist, codes, temperature=None):
     """At the corner's temperature (or the one given) with the codes held: Q against I from 1 to
-    25 MHz at every setting."""
+    25 MHz at every setting, and each channel's own gain at 1 MHz and output common mode."""
     lines = [CIRCUIT.format(part="trimmed at the corner", header=header, netlist=netlist, imbalance=""),
-             f".control\n{OPTIONS}\n"]
+             f".control\n{OPTIONS}\nset runs = 1\n"]
     if temperature is not None:
         lines.append(f"option temp={temperature}\n")
     for setting, (gain, phase) in zip(SETTINGS, codes):
@@ -224,6 +240,16 @@ alter vgcode dc={setting}
 alter vgtcode dc={gain}
 alter vptcode dc={phase}
 ac lin 25 1e6 25e6
+let own_q_db = db(v(outp_q)[0]-v(outn_q)[0]) - db(2000)
+let own_i_db = db(v(outp_i)[0]-v(outn_i)[0]) - db(2000)
+let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
+let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
+echo "own_q_held_g{setting}_db = $&own_q_db"
+echo "own_i_held_g{setting}_db = $&own_i_db"
+echo "ocm_q_held_g{setting}_mv = $&ocm_q_mv"
+echo "ocm_i_held_g{setting}_mv = $&ocm_i_mv"
+let runs = $runs + 1
+set runs = "$&runs"
 let ratio = (v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i))
 let gain_db = db(ratio)
 let phase_deg = 180/pi*cph(ratio)
@@ -248,13 +274,10 @@ def main():
 
     # BEFORE TRIM, 25 C
     before = runner.spice("trim", trim_deck(header, netlist))
-    working = True
-    for label in [f"pre_g{setting}" for setting in SETTINGS] + ["c63", "c0", "p0"]:
-        setting = 5 if label in ("c63", "c0", "p0") else int(label[-1])
-        for channel in ("q", "i"):
-            own = need(before, f"own_{channel}_{label}_db")
-            cm = need(before, f"ocm_{channel}_{label}_mv")
-            working &= abs(own - 6.02 * setting) <= GAIN_WINDOW_DB and abs(cm) <= CM_LIMIT_MV
+    trim_points = [(f"pre_g{setting}", setting) for setting in SETTINGS] \
+        + [(label, 5) for label in ("c63", "c0", "p0")]
+    working = channels_work(before, trim_points)
+    figures["trim_gain_error_db"], figures["trim_ocm_mv"] = departures(before, trim_points)
     gain_span = need(before, "gain_c63_db") - need(before, "gain_c0_db")
     phase_step = (need(before, "phase_p0_deg") - need(before, "phase_pre_g5_deg")) / PHASE_MID
     unit_ohm = unit_from_span(gain_span)
@@ -307,13 +330,18 @@ def main():
         figures[f"gain_g{setting}_db"] = need(after, f"gain_g{setting}_db")
         figures[f"phase_g{setting}_deg"] = need(after, f"phase_g{setting}_deg")
 
-    ranged = in_range(codes, gain_span, phase_step) and working
+    # the pair at the corner with the codes held is as linear as before trim
+    held_points = [(f"held_g{setting}", setting) for setting in SETTINGS]
+    held = channels_work(after, held_points)
+    figures["held_gain_error_db"], figures["held_ocm_mv"] = departures(after, held_points)
+    ranged = in_range(codes, gain_span, phase_step) and working and held
     figures.update({
         "pretrim_gain_db": need(before, "gain_pre_g5_db"),
         "pretrim_phase_deg": need(before, "phase_pre_g5_deg"),
         "gain_span_db": gain_span,
         "phase_step_deg": phase_step,
         "working": int(working),
+        "working_held": int(held),
         "in_range": int(ranged),
         "gain_db": worst_gain,
         "phase_deg": worst_phase,

@@ -580,3 +580,17 @@ CI went past its 40 minutes
    idle cores. The release run of commit eec3bb0 (quantizers held, itl2=15)
    still took 42.5 minutes, the channel's share the last to end. The trim
    transients' 5 ns cap and shares of 6 and 6 are what followed.
+
+The matching bench judged the trims at the corner without reading the pair there
+   The iq bench checked that both channels work (own gain within 2 dB of 6.02 dB
+   a setting, output common mode within 100 mV of VDD/2) only in its run before
+   trim at 25 C. The run that judges the trims, at the corner's temperature with
+   the codes held, read nothing of the pair's operating point, so a sample
+   railed or out of its common-mode range there would have been judged on its
+   ratio alone. The held run now prints each channel's own gain at 1 MHz and its
+   output common mode at every setting, iq_in_range needs them inside the same
+   windows, and each sample prints the largest departures of both runs
+   (trim_gain_error_db, trim_ocm_mv, held_gain_error_db, held_ocm_mv). The
+   200-sample record was made with the bench before this change; `make
+   iq200-recheck` runs its samples that missed, and three that passed at each
+   corner, again with the bench as it is.

@@ -112,5 +112,45 @@ class Trimmed(unittest.TestCase):
                 iq.read_trimmed(self.write(text))
 
 
+class ChannelsWork(unittest.TestCase):
+    POINTS = [("held_g0", 0), ("held_g5", 5)]
+
+    def values(self, **changes):
+        values = {"own_q_held_g0_db": 0.1, "own_i_held_g0_db": -0.1, "ocm_q_held_g0_mv": 20, "ocm_i_held_g0_mv": -20,
+                  "own_q_held_g5_db": 30.2, "own_i_held_g5_db": 29.9, "ocm_q_held_g5_mv": 19, "ocm_i_held_g5_mv": 21}
+        values.update(changes)
+        return values
+
+    def test_working_pair(self):
+        self.assertTrue(iq.channels_work(self.values(), self.POINTS))
+
+    def test_gain_a_setting_off(self):
+        # 30 dB measured at the 0 dB setting, in either channel
+        self.assertFalse(iq.channels_work(self.values(own_q_held_g0_db=30.1), self.POINTS))
+        self.assertFalse(iq.channels_work(self.values(own_i_held_g0_db=30.1), self.POINTS))
+        # half the gain in dB at 30 dB, a railed stage
+        self.assertFalse(iq.channels_work(self.values(own_i_held_g5_db=15.0), self.POINTS))
+
+    def test_common_mode_off_either_side(self):
+        self.assertFalse(iq.channels_work(self.values(ocm_q_held_g5_mv=101), self.POINTS))
+        self.assertFalse(iq.channels_work(self.values(ocm_i_held_g0_mv=-101), self.POINTS))
+        self.assertTrue(iq.channels_work(self.values(ocm_i_held_g0_mv=-99), self.POINTS))
+
+    def test_missing_figure_fails_even_after_a_miss(self):
+        values = self.values(own_q_held_g0_db=30.1)
+        del values["ocm_i_held_g5_mv"]
+        with self.assertRaises(FigureError):
+            iq.channels_work(values, self.POINTS)
+
+    def test_departures_known_values(self):
+        # I's gain at 30 dB is 0.2 dB short of 30.1; I's common mode at 0 dB is 20 mV below
+        gain, common = iq.departures(self.values(own_i_held_g5_db=29.9), self.POINTS)
+        self.assertAlmostEqual(gain, 0.2, places=9)
+        self.assertEqual(common, 21)
+        gain, common = iq.departures(self.values(ocm_q_held_g0_mv=-35, own_q_held_g0_db=-0.4), self.POINTS)
+        self.assertAlmostEqual(gain, 0.4, places=9)
+        self.assertEqual(common, 35)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -285,9 +285,10 @@ failures too:
 | `make crossed`, `make crossed-offset` | the benches at crossed corners, on a copy of the project with benches/crossed_corners.toml |
 | `make model-records` | the model's trim over the whole input range, and its trimmed offset over 1,000 draws from the 200-sample runs' spread |
 | `make gain40` | the gain bench with 40 samples at tt, ss_hot and ff_hot, and its per-sample steps |
-| `make pair40` | the pair's matching (iq) and offset benches with 40 samples at ss_cold and ss_hot, against CI's 8 and 10, with per-sample figures |
-| `make iq-attempts` | the samples of `make pair40` that missed in iq, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider, one record each |
-| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot (IQ_SAMPLES sets fewer, and the files carry the count), with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB. The record in runs/ has 60 samples a corner (runs/iq60*), which was what the time allowed |
+| `make pair40` | the pair's matching (iq) and offset benches with 40 samples at ss_cold and ss_hot, against CI's 8 and 10, with per-sample figures; runs/iq40* come from the matching bench before the quantizers were held (doc/design_notes.rst) |
+| `make iq-attempts` | the samples of `make iq200` that missed most, judged at 25 C, searched one decision at a time, and with pga2's feedback switches four times wider, one record each |
+| `make iq200` | the iq bench with 200 samples at ss_cold and ss_hot (IQ_SAMPLES sets fewer, and the files carry the count), with per-sample figures (`make iq200-csv`); it runs alone, each whole-pair run holding about 2 GB |
+| `make iq200-recheck` | the samples of `make iq200` that missed, and the first three that passed at each corner, again with the bench as it is, with each channel's own gain and common mode before trim and with the codes held at the corner |
 | `make pair-model-records` | the pair model's block runs at tt, ss_cold and ss_hot, and its gain and phase trims at every setting over 1,000 draws from the 200-sample spread |
 
 `make model-records` also writes model/typical.txt (`make model-typical`), the
