@@ -265,7 +265,7 @@ iq200-recheck:
 # and all at once: judged at 25 C instead of the corner (at25c), with every
 # decision on its own AC run of the pair (literal), and with pga2's feedback
 # switches four times wider (wide).
-IQ_ATTEMPT_SAMPLES ?= ss_cold_sample_1 ss_cold_sample_13 ss_hot_sample_13
+IQ_ATTEMPT_SAMPLES ?= ss_cold_sample_141 ss_cold_sample_40 ss_hot_sample_132
 IQ_ATTEMPTS := at25c literal wide
 WIDE_SWITCHES := -e 's/^\(xe[0-9]s .*\) w=25 l=0.15 nf=5 ad=3.6 as=4.4 pd=31 ps=35/\1 w=100 l=0.15 nf=20 ad=14.4 as=17.6 pd=124 ps=140/' \
   -e 's/^\(xswf[pn] .*\) w=50 l=0.15 nf=5 ad=7.25 as=8.7 pd=56 ps=62/\1 w=200 l=0.15 nf=20 ad=29 as=34.8 pd=224 ps=248/'

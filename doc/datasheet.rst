@@ -429,51 +429,66 @@ does not correct it.
 Matching of the pair
 ~~~~~~~~~~~~~~~~~~~~
 
-Before trim, Q against I at 25 C has a sigma of 0.14 to 0.18 dB at 1 MHz and
-0.15 to 0.20 degrees at 10 MHz over the six settings, the largest at 30 dB (60
-mismatch samples at ss, ``make iq200 IQ_SAMPLES=60``, runs/iq60.txt, with the
-per-sample figures in runs/iq60_ss_cold.csv and runs/iq60_ss_hot.csv). The trim procedure above, run
-by the iq bench on every sample at 25 C and at every setting, leaves the pair
-within about 0.03 dB and 0.2 degrees at 25 C from 1 to 25 MHz. At the corner's
-temperature, with the codes held, the pair drifts away from that:
+Before trim, Q against I at 25 C has a sigma of 0.12 to 0.17 dB at 1 MHz and
+0.15 to 0.22 degrees at 10 MHz over the six settings, the largest at 30 dB (200
+mismatch samples at ss, ``make iq200``, runs/iq200.txt, with the per-sample
+figures in runs/iq200_ss_cold.csv and runs/iq200_ss_hot.csv; each sample's
+mismatch draw is the same at both corners, so the figures before trim are too).
+The trim procedure above, run by the iq bench on every sample at 25 C and at
+every setting, finds the codes; the pair is then judged at the corner's
+temperature with the codes held:
 
 .. list-table::
    :header-rows: 1
 
-   * - 60 samples, every setting, 1 to 25 MHz
+   * - 200 samples, every setting, 1 to 25 MHz
      - ss_cold (-40 C)
      - ss_hot (125 C)
    * - gain mismatch within 0.1 dB
-     - 55 of 60, worst 0.180 dB
-     - 58 of 60, worst 0.126 dB
+     - 187 of 200, worst 0.288 dB
+     - 197 of 200, worst 0.168 dB
    * - phase mismatch within 0.5 degrees
-     - 53 of 60, worst 0.89 degrees
-     - 51 of 60, worst 0.71 degrees
+     - 189 of 200, worst 0.88 degrees
+     - 191 of 200, worst 0.69 degrees
+   * - both
+     - 186 of 200
+     - 189 of 200
    * - image rejection, worst sample
-     - 39.6 dB
-     - 41.1 dB
+     - 35.6 dB
+     - 39.7 dB
    * - image rejection, median sample
+     - 52.3 dB
      - 50.4 dB
-     - 49.1 dB
+
+Every sample had both channels working before trim (own gain within 2 dB of
+6.02 dB a setting, output common mode within 100 mV of VDD/2), its codes off
+the ends of both trims and both trims' sizes within 0.5 to 2 times nominal. The
+worst image rejection, 35.6 dB at 1 MHz and 30 dB, is sample 141 at ss_cold,
+the largest gain residue of the run.
 
 .. image:: iq_mismatch.png
 
 .. image:: image_rejection.png
 
-The curves (``make plots-pair``, from the same run) show that the gain
-mismatch after trim is nearly flat over frequency, while the phase mismatch
-grows with it, as a difference of delay does, so the misses of the phase row
-are at the top of the band. The pair therefore misses its matching rows (at
-most 0.1 dB and 0.5 degrees in 95 % of samples); both stand in signoff/pending
-as out of reach. Judged at 25 C, the samples that miss are within 0.031 dB and
-0.19 degrees, so the trims do their work and the misses are each channel's own
-drift between the trim and the corner. At ss_cold most of it comes from the
-second stage's PMOS switches in R_E and R_F, which have only 0.23 V of
-overdrive at -40 C: with them four times wider, the two worst ss_cold samples
-come within 0.065 dB and 0.3 degrees. The phase drift at ss_hot (0.5 degrees
-at 25 MHz in the worst sample) does not follow those switches
-(runs/iq_attempt_at25c.txt, runs/iq_attempt_literal.txt and
-runs/iq_attempt_wide.txt).
+The curves (``make plots-pair``, from the same run, summary in
+runs/iq200_summary.txt) show that the gain mismatch after trim is nearly flat
+over frequency, while the phase mismatch grows with it, as a difference of
+delay does, so the misses of the phase row are at the top of the band. The
+pair therefore misses its matching rows (at most 0.1 dB and 0.5 degrees in 95 %
+of samples) at ss_cold, by 6 and 2 samples of 200, and meets the phase row at
+ss_hot (191 of 200); both rows stand in signoff/pending as out of reach.
+Judged at 25 C with the same codes, the three samples that miss most (ss_cold
+141 and 40, ss_hot 132) are within 0.058 dB and 0.31 degrees, so the trims do
+their work and the misses are each channel's own drift between the trim and
+the corner. At ss_cold most of it comes from the second stage's PMOS switches
+in R_E and R_F, which have only 0.23 V of overdrive at -40 C: with them four
+times wider, the two ss_cold samples come within 0.069 dB and 0.34 degrees.
+The phase drift at ss_hot (0.73 degrees at 25 MHz in sample 132 with the wide
+switches) does not follow those switches (runs/iq_attempt_at25c.txt and
+runs/iq_attempt_wide.txt). Taking every decision on its own AC run of the pair
+(ss_cold 40 only; the runs of the other two ran out of memory) gave the same
+gain codes and one phase code more at 30 dB, and still missed
+(runs/iq_attempt_literal.txt).
 
 The pair model shows what the trims themselves leave when there is no drift
 (``make pair-model-records``, runs/pair_model_draws.txt). 1,000 draws of the

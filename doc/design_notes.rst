@@ -561,16 +561,16 @@ The trim transients stepped at 1 ns where nothing moved
    ngspice caps its step at the print step when no maximum is given: 6,887 of
    the pair's 9,694 time points (tt) were at that 1 ns cap, between clock edges
    where the error control would have taken longer steps. With a 5 ns cap the
-   pair took 5,114 points and the channel 4,942 against 10,135. Beside other
-   runs (about nine on the 8 cores), the pair at tt took 5.8 minutes and at
-   ss_cold 5.6, against 9.1 and 8.8 in the release run (about eleven runs), and
-   the channel at ff_hot 1.7 against 6.1. The codes, the trim cycles and the table were the same at tt and
-   ss_cold (pair) and at tt and ff_hot (channel); the offsets moved by at most
-   7 uV, the output common mode (a 200 ns average) by 0.07 mV at tt and by
-   0.91 mV at ss_cold (18.68 against 19.59 mV, limit 50 mV), and the DAC's
-   excursion by 6.1 mV at tt (140.1 against 134.0 mV, limit 300 mV) and by
-   -1.9 mV at ff_hot. Both trim benches use the 5 ns cap; the CI run after it
-   is the check at the other corners.
+   pair took 4,431 points at tt and the channel 4,364 against 10,135. In the CI
+   run of commit 18bc16e, against the release run of eec3bb0 with the 1 ns cap,
+   every code, trim cycle count and table figure was the same at all five
+   corners; the pair's offsets moved by at most 10 nV and its output common
+   mode by at most 2.1 uV, the channel's offset and common mode not at all in
+   the printed digits, and the DAC's excursion by -7.4 to +6.1 mV (226.3 against
+   233.7 mV at ss_cold, limit 300 mV). Runs of the same decks by hand, outside
+   signoff and so without its ngspice settings, had moved the pair's output
+   common mode by up to 0.91 mV; those runs were left out. Both trim benches
+   use the 5 ns cap.
 
 CI went past its 40 minutes
    With the pair's benches added, `.ci/run` took 44 minutes here and 47 on CI's
@@ -578,19 +578,17 @@ CI went past its 40 minutes
    one configuration was in its planted-fault stage (one or two runs, about
    five minutes) or the channel in its last runs, the other could not take the
    idle cores. The release run of commit eec3bb0 (quantizers held, itl2=15)
-   still took 42.5 minutes, the channel's share the last to end. The trim
-   transients' 5 ns cap and shares of 6 and 6 are what followed.
+   still took 42.5 minutes, the channel's share the last to end. With the trim
+   transients' 5 ns cap and shares of 6 and 6, `.ci/run` of commit 18bc16e took
+   37 minutes (2,224 s) here: the channel's spec stage 28.7 minutes, the pair's
+   32.9, then their fault stages.
 
-The matching bench judged the trims at the corner without reading the pair there
-   The iq bench checked that both channels work (own gain within 2 dB of 6.02 dB
-   a setting, output common mode within 100 mV of VDD/2) only in its run before
-   trim at 25 C. The run that judges the trims, at the corner's temperature with
-   the codes held, read nothing of the pair's operating point, so a sample
-   railed or out of its common-mode range there would have been judged on its
-   ratio alone. The held run now prints each channel's own gain at 1 MHz and its
-   output common mode at every setting, iq_in_range needs them inside the same
-   windows, and each sample prints the largest departures of both runs
-   (trim_gain_error_db, trim_ocm_mv, held_gain_error_db, held_ocm_mv). The
-   200-sample record was made with the bench before this change; `make
-   iq200-recheck` runs its samples that missed, and three that passed at each
-   corner, again with the bench as it is.
+The one-decision-at-a-time attempt ran out of memory
+   The literal attempt of `make iq-attempts` runs the 66 decisions of a sample
+   as AC runs in one ngspice process, and with keepopinfo every run keeps a plot
+   of all the pair's nodes and its operating point: the process grew past 8 GB.
+   Three of them beside the start of `make iq200-recheck` ran the machine out of
+   memory, and the runs of ss_cold 141 and ss_hot 132 were killed; ss_cold 40
+   finished, and runs/iq_attempt_literal.txt holds it alone. Not mended here:
+   the decisions need only the four outputs and vdd saved, or each run's plots
+   destroyed once read, and the attempt must run with nothing else beside it.

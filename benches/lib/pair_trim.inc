@@ -88,7 +88,8 @@ set num_threads=1
 option noinit klu rshunt=1e12
 save vdd outp_i outn_i outp_q outn_q trim trim_done code_i code_q gcode pcode
 * steps up to 5 ns where the error control allows: half the time points of a 1 ns
-* cap, with the same codes and offsets within 7 uV at tt and one more corner
+* cap, with the same codes at all five corners (design notes, "The trim transients
+* stepped at 1 ns where nothing moved")
 tran 1n 7.6u 0 5n uic
 
 let half = v(vdd)[0]/2

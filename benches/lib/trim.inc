@@ -47,7 +47,8 @@ set num_threads=1
 option noinit
 save vdd inp inn outp outn trim trim_done code next i(vdd)
 * steps up to 5 ns where the error control allows: half the time points of a 1 ns
-* cap, with the same codes and offsets within 7 uV at tt and one more corner
+* cap, with the same codes at all five corners (design notes, "The trim transients
+* stepped at 1 ns where nothing moved")
 tran 1n 8.2u 0 5n uic
 
 let half = v(vdd)[0]/2

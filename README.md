@@ -185,14 +185,14 @@ power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
 
 ### The I/Q pair
 
-The gain matching row misses at ss_cold and the phase matching row at both slow
-corners, one sample of 8 each time; their 60-sample record (`make iq200
-IQ_SAMPLES=60`, runs/iq60.txt: 55 and 58 of 60 samples within 0.1 dB, 53 and 51
-within 0.5 degrees at ss_cold and ss_hot) and the three attempts are in
-signoff/pending, the rows listed as out of reach. The model's row compares the
-codes of the trim procedure at 30 dB in the model and on the transistors at
-every corner (the run's text of that row said "at 0 and 30 dB"; the bench
-compares at 30 dB alone, and the row's wording was corrected after the run).
+The two matching rows miss at ss_cold, one sample of 8 each; their 200-sample
+record (`make iq200`, runs/iq200.txt: 187 and 197 of 200 samples within 0.1 dB,
+189 and 191 within 0.5 degrees at ss_cold and ss_hot, made with the bench of
+commit eec3bb0) and the three attempts are in signoff/pending, the rows listed
+as out of reach. The model's row compares the codes of the trim procedure at
+30 dB in the model and on the transistors at every corner. The matching row's
+run in this table predates the bench's check of both channels at the corner
+with the codes held (doc/design_notes.rst), which the CI run below includes.
 The crosstalk row is the numerical floor of an AC run through the shared bias
 with ideal supplies.
 
@@ -262,14 +262,17 @@ The pair's configuration, signoff/pair.toml, carries its own rows (kind models,
 the channel's five corners). `make test` runs it beside the channel's two.
 
 CI's time: the three configurations run side by side on the 8 cores (`make
-signoff`: -j 6 for the pair, 4 for the channel, 1 for pga1), and the project's
-own tests beside them. `.ci/run` of commit 1fe4f06 on a fresh clone with an empty HOME took 44 minutes (2638 s) on 8 cores and ended SIGNOFF PASS for the channel and pga1 and SIGNOFF OPEN for the pair, with only the two out-of-reach rows open, every fault caught; the commits after it change only documents, records and the wording of the two reasons in signoff/pending. The run of commit 9af7fe2 before it took 43 minutes and failed at the pair's model bench, whose fix is in doc/design_notes.rst. The pair's work grew with its model bench
-(one transistor search at 30 dB at every corner), the trims' short bench, the
-flow of control_iq and the planted faults, and eight ngspice runs at once each
-take about 1.4 times as long as one alone, so the 40 minutes that CI aims at
-are no longer met; `.ci/run` of commit b42e35e, before these benches, took 32
-minutes. Each mismatch bench runs fewer samples in CI than in its record
-(`make offset200`, `make pair40`, `make iq200`).
+signoff`: -j 6 for the pair, 6 for the channel, 1 for pga1, so that no core
+idles while one configuration is in its short fault stage), and the project's
+own tests beside them. `.ci/run` of commit 18bc16e on a fresh clone beside the
+shared folder, with an empty HOME, took 37 minutes (2,224 s) on 8 cores and
+ended SIGNOFF PASS for the channel and pga1 and SIGNOFF OPEN for the pair,
+with only the two out-of-reach matching rows open, every fault caught and the
+project's own tests passed. The run of commit 1fe4f06 before this work took 44
+minutes; the pair's operating points (itl2), the trim transients' 5 ns step
+cap and the shares brought it back (doc/design_notes.rst). Each mismatch bench
+runs fewer samples in CI than in its record (`make offset200`, `make pair40`,
+`make iq200`).
 
 `make release` runs `signoff run --release` on every configuration, on the same
 shares of the cores as `make signoff`, and keeps each log's verdict lines in
