@@ -493,16 +493,14 @@ gain codes and one phase code more at 30 dB, and still missed
 The pair model shows what the trims themselves leave when there is no drift
 (``make pair-model-records``, runs/pair_model_draws.txt). 1,000 draws of the
 twelve pre-trim figures (gain and phase at each setting), from the means and
-covariance of the 60 samples, go into Q's tone and output load. The model then
-runs the trim procedure through control_iq's table port at every setting and
-is judged from 1 to 25 MHz in the same model. With the block runs' parameters
-at tt, ss_cold and ss_hot, 999, 1,000 and 999 of the 1,000 draws end within
-both limits at every setting, with worst residues of 0.081, 0.075 and 0.107 dB
-and 0.18, 0.23 and 0.26 degrees and a worst image rejection of 46.5, 47.3 and
-43.9 dB. Both misses are the same draw, the largest gain mismatch of the 1,000:
-at tt its 30 dB gain code ends at 0, the end of the trim's range, and at ss_hot
-it is 0.107 dB off at 18 dB. So the trims' steps and ranges meet the limits in
-all but the largest draw, and the misses of the transistor runs above come from
+covariance of the 200 ss_cold samples of ``make iq200``, go into Q's tone and
+output load. The model then runs the trim procedure through control_iq's table
+port at every setting and is judged from 1 to 25 MHz in the same model. With
+the block runs' parameters at tt, ss_cold and ss_hot, all 1,000 draws end
+within both limits at every setting with their codes off the ends, with worst
+residues of 0.061, 0.065 and 0.097 dB and 0.17, 0.22 and 0.26 degrees and a
+worst image rejection of 48.7, 48.5 and 44.8 dB. So the trims' steps and
+ranges meet the limits, and the misses of the transistor runs above come from
 the drift between 25 C and the corner, which the model leaves out.
 
 Offset of the pair
@@ -535,7 +533,7 @@ the logic's output bits that are ever unknown after reset.
 control_iq goes through the same flow script as control (flow/run.sh with the
 design named, constraints in flow/constraint_iq.sdc: the same clock, delays and
 loads, gcode and pcode counted as analog outputs). From the flow_iq bench in the
-release run of commit a352ccc:
+release runs of commits a352ccc and eec3bb0, which gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -585,7 +583,8 @@ mode. It then runs the trim procedure's eleven decisions at
 30 dB in the model, through control_iq's table port, and on the transistors,
 one AC run of the whole pair for each decision, with Q's tone 0.3 dB above
 I's and 100 fF more on each of Q's outputs, the same in both. In the release
-run of commit a352ccc the model's codes equal the transistors' at every corner:
+runs of commits a352ccc and eec3bb0 (the same codes) the model's codes equal
+the transistors' at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +622,8 @@ bench (.noise about the idle operating point, so an estimate) gives Q's
 input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out:
 65.9 nA with R_T at its highest (code 0) and 61.5 nA at its lowest (code 63) at
 tt, 72.4 and 66.1 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
-the trim costs 0.2 to 1.0 dB (both from the release runs of commit a352ccc).
+the trim costs 0.2 to 1.0 dB (both from the release runs of commits a352ccc
+and eec3bb0, which gave the same figures).
 
 Electrical characteristics of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
