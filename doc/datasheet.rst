@@ -463,7 +463,11 @@ temperature with the codes held:
 Every sample had both channels working before trim (own gain within 2 dB of
 6.02 dB a setting, output common mode within 100 mV of VDD/2), its codes off
 the ends of both trims and both trims' sizes within 0.5 to 2 times nominal. The
-worst image rejection, 35.6 dB at 1 MHz and 30 dB, is sample 141 at ss_cold,
+25 samples that missed, and three that passed at each corner, were run again
+with the bench's later check of both channels at the corner with the codes held
+(``make iq200-recheck``, runs/iq200_recheck.txt): all work there (own gain
+within 1.06 dB of nominal, output common mode within 63 mV of VDD/2), with the
+same figures. The worst image rejection, 35.6 dB at 1 MHz and 30 dB, is sample 141 at ss_cold,
 the largest gain residue of the run.
 
 .. image:: iq_mismatch.png

@@ -592,3 +592,21 @@ The one-decision-at-a-time attempt ran out of memory
    finished, and runs/iq_attempt_literal.txt holds it alone. Not mended here:
    the decisions need only the four outputs and vdd saved, or each run's plots
    destroyed once read, and the attempt must run with nothing else beside it.
+
+The matching bench judged the trims at the corner without reading the pair there
+   The iq bench checked that both channels work (own gain within 2 dB of 6.02 dB
+   a setting, output common mode within 100 mV of VDD/2) only in its run before
+   trim at 25 C. The run that judges the trims, at the corner's temperature with
+   the codes held, read nothing of the pair's operating point, so a sample
+   railed or out of its common-mode range there would have been judged on its
+   ratio alone. The held run now prints each channel's own gain at 1 MHz and its
+   output common mode at every setting, iq_in_range needs them inside the same
+   windows, and each sample prints the largest departures of both runs
+   (trim_gain_error_db, trim_ocm_mv, held_gain_error_db, held_ocm_mv). The
+   200-sample record was made with the bench before this change; `make
+   iq200-recheck` ran its 25 samples that missed, and three that passed at each
+   corner, again with the bench as it is (runs/iq200_recheck.txt): every one has
+   both channels working with the codes held at the corner (own gain within
+   1.06 dB of nominal, common mode within 63 mV), and every figure and verdict
+   is the same as in the record. The 16 samples of the CI run of commit 18bc16e
+   all have working_held = 1.
