@@ -125,6 +125,22 @@ def in_range(codes, gain_span_db, phase_step_deg):
 
 
 # DECKS
+def own_and_common_mode(label):
+    """ngspice lines after an AC run from 1 MHz: each channel's own gain at 1 MHz and its output
+    common mode from the run's operating point (op plot number $runs), then the run counted."""
+    return f"""let own_q_db = db(v(outp_q)[0]-v(outn_q)[0]) - db(2000)
+let own_i_db = db(v(outp_i)[0]-v(outn_i)[0]) - db(2000)
+echo "own_q_{label}_db = $&own_q_db"
+echo "own_i_{label}_db = $&own_i_db"
+let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
+let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
+echo "ocm_q_{label}_mv = $&ocm_q_mv"
+echo "ocm_i_{label}_mv = $&ocm_i_mv"
+let runs = $runs + 1
+set runs = "$&runs"
+"""
+
+
 def measure(label, setting, gain, phase):
     """One AC run from 1 to 25 MHz with the codes given: Q against I at 1 and 10 MHz, each channel's
     own gain and its output common mode from the run's operating point, and the curve of Q against
@@ -140,21 +156,11 @@ let ratio = vod_q/vod_i
 let gain_db = db(ratio[0])
 let phase_deg = 180/pi*cph(ratio)
 let phase10_deg = phase_deg[9]
-let own_q_db = db(vod_q[0]) - db(2000)
-let own_i_db = db(vod_i[0]) - db(2000)
 echo "gain_{label}_db = $&gain_db"
 echo "phase_{label}_deg = $&phase10_deg"
-echo "own_q_{label}_db = $&own_q_db"
-echo "own_i_{label}_db = $&own_i_db"
 let curve_db = db(ratio)
 wrdata curve_{label}.txt curve_db phase_deg
-let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
-let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
-echo "ocm_q_{label}_mv = $&ocm_q_mv"
-echo "ocm_i_{label}_mv = $&ocm_i_mv"
-let runs = $runs + 1
-set runs = "$&runs"
-"""
+""" + own_and_common_mode(label)
 
 
 def trim_deck(header, netlist):
@@ -240,17 +246,7 @@ alter vgcode dc={setting}
 alter vgtcode dc={gain}
 alter vptcode dc={phase}
 ac lin 25 1e6 25e6
-let own_q_db = db(v(outp_q)[0]-v(outn_q)[0]) - db(2000)
-let own_i_db = db(v(outp_i)[0]-v(outn_i)[0]) - db(2000)
-let ocm_q_mv = 1000*((op{{$runs}}.v(outp_q) + op{{$runs}}.v(outn_q))/2 - op{{$runs}}.v(vdd)/2)
-let ocm_i_mv = 1000*((op{{$runs}}.v(outp_i) + op{{$runs}}.v(outn_i))/2 - op{{$runs}}.v(vdd)/2)
-echo "own_q_held_g{setting}_db = $&own_q_db"
-echo "own_i_held_g{setting}_db = $&own_i_db"
-echo "ocm_q_held_g{setting}_mv = $&ocm_q_mv"
-echo "ocm_i_held_g{setting}_mv = $&ocm_i_mv"
-let runs = $runs + 1
-set runs = "$&runs"
-let ratio = (v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i))
+{own_and_common_mode(f"held_g{setting}")}let ratio = (v(outp_q)-v(outn_q))/(v(outp_i)-v(outn_i))
 let gain_db = db(ratio)
 let phase_deg = 180/pi*cph(ratio)
 let gain_worst_db = vecmax(abs(gain_db))
