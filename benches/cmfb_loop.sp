@@ -22,8 +22,11 @@ set num_threads=1
 * each gmin step of an operating point gives up after 15 iterations, not 50, and
 * takes a smaller step: about a third fewer iterations, the same solution
 option itl2=15
-set settings = ( 0 5 )
+set settings = ( 0 1 2 3 4 5 )
 set halves = ( 1 )
+* the output loads that the datasheet allows, none and 1 pF on each output
+set loads = ( 0 1000 )
+set loadcaps = ( clp cln )
 set yp = vcmfb_in
 .endc
 

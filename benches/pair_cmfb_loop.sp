@@ -1,4 +1,4 @@
-VARBIC pair output common-mode loop, Q channel, phase trim at its top end
+VARBIC pair output common-mode loop, Q channel, phase trim at both ends
 .include circuits/pair.spice
 .include benches/lib/pair_fixture.inc
 .include benches/lib/static.inc
@@ -25,51 +25,58 @@ set num_threads=1
 * each gmin step of an operating point gives up after 15 iterations, not 50, and
 * takes a smaller step: about a third fewer iterations, the same solution
 option klu rshunt=1e12 itl2=15
-* both of the channel's settings, since each gives the pair's lowest margin
-* at some corner
-set settings = ( 0 5 )
+set settings = ( 0 1 2 3 4 5 )
 set halves = ( 1 )
+* the output loads that the datasheet allows, none and 1 pF on each output of
+* both channels
+set loads = ( 0 1000 )
+set loadcaps = ( clp_i cln_i clp_q cln_q )
 set yp = vcmfb_in_q
 
 * TIAN PROBE SWEEPS
-* As benches/lib/tian.inc, into loop_code<gain code>_g<setting>_<half>.txt,
-* with Q's gain and phase codes at 63 and 31. The gain trim does not enter this
-* loop, and at phase code 31 Q's outputs carry the phase trim's whole 0.3 pF;
-* at the other end they carry its off residue, about the channel's own load,
-* which the channel's loop bench covers. Only Q is probed: I takes the
-* complement, so in a nominal run it is Q at its other end.
-foreach end 1
+* As benches/lib/tian.inc, into loop_code<gain code>_<load>ff_g<setting>_<half>.txt,
+* with Q's gain and phase codes at 0 and 0, then 63 and 31: the phase trim's
+* off residue alone, then its whole 0.3 pF on each of Q's outputs. Only Q is
+* probed: I takes the complement, so in a nominal run it is Q at its other end.
+foreach end 0 1
   let gain_trim = 63*$end
   let phase_trim = 31*$end
   alter vgtcode dc=$&gain_trim
   alter vptcode dc=$&phase_trim
   set code = "$&gain_trim"
-  foreach g {$settings}
-    alter vgcode dc={$g}
-    foreach h {$halves}
-      alter vprp acmag=1
-      alter vprn acmag={$h}
-      alter iprp acmag=0
-      alter iprn acmag=0
-      ac dec 40 1e5 3e9
-      let va = v({$yp})
-      let ia = i(vprp)
-      set injected = {$curplot}
-      let sign = {$h}
-      set half = cm
-      if sign lt 0
-        set half = dm
+  foreach load {$loads}
+    let cload = {$load}*1e-15
+    foreach cap {$loadcaps}
+      alter {$cap} = {$&cload}
+    end
+    foreach g {$settings}
+      alter vgcode dc={$g}
+      foreach h {$halves}
+        alter vprp acmag=1
+        alter vprn acmag={$h}
+        alter iprp acmag=0
+        alter iprn acmag=0
+        ac dec 40 1e5 3e9
+        let va = v({$yp})
+        let ia = i(vprp)
+        set injected = {$curplot}
+        let sign = {$h}
+        set half = cm
+        if sign lt 0
+          set half = dm
+        end
+        alter vprp acmag=0
+        alter vprn acmag=0
+        alter iprp acmag=1
+        alter iprn acmag={$h}
+        ac dec 40 1e5 3e9
+        let vc = v({$yp})
+        let ic = i(vprp)
+        let va = {$injected}.va
+        let ia = {$injected}.ia
+        wrdata loop_code{$code}_{$load}ff_g{$g}_{$half}.txt va ia vc ic
+        destroy all
       end
-      alter vprp acmag=0
-      alter vprn acmag=0
-      alter iprp acmag=1
-      alter iprn acmag={$h}
-      ac dec 40 1e5 3e9
-      let vc = v({$yp})
-      let ic = i(vprp)
-      let va = {$injected}.va
-      let ia = {$injected}.ia
-      wrdata loop_code{$code}_g{$g}_{$half}.txt va ia vc ic
     end
   end
 end

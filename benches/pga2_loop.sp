@@ -24,6 +24,9 @@ set num_threads=1
 option itl2=15
 set settings = ( 0 3 4 5 )
 set halves = ( 1 -1 )
+* the output loads that the datasheet allows, none and 1 pF on each output
+set loads = ( 0 1000 )
+set loadcaps = ( clp cln )
 set yp = xp
 .endc
 

@@ -52,11 +52,11 @@ def main():
         values = read_values(run.stdout)
         # any ngspice error voids a run, as in sign-off
         values["ngspice_errors"] = sum(line.startswith("Error") for line in (run.stdout + run.stderr).splitlines())
-        if not any(rule.startswith("ngspice_errors=") for rule in rules):
-            rules.append("ngspice_errors=0")
+        values["exit"] = run.returncode
+        for default in ("ngspice_errors=0", "exit=0"):
+            if not any(rule.startswith(default.split("=")[0] + "=") for rule in rules):
+                rules.append(default)
         problems = [p for p in (check(rule, values) for rule in rules) if p]
-        if run.returncode != 0:
-            problems.insert(0, f"ngspice exited {run.returncode}")
         name = os.path.basename(deck)
         if problems:
             failed += 1

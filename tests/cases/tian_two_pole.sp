@@ -20,6 +20,8 @@ ridle idle 0 1k
 set num_threads=1
 set settings = ( 0 )
 set halves = ( 1 )
+set loads = ( 0 )
+set loadcaps = ( )
 set yp = y
 .endc
 
