@@ -25,6 +25,12 @@ xinb db2 vref tl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=1
 xlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xldb db2 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
+* COMPENSATION
+* 7.3 pF on the centre tap sets the loop's dominant pole inside the IP, so it
+* holds its margin from no external load to 1 pF on each output. Differential
+* signals leave the centre tap still, so the capacitor costs them nothing.
+xcomp ocm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
+
 * OUTPUT
 * a copy of the ocm side's current, into the diode beside the output sinks
 xmir vcmfb da vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4 mult=4

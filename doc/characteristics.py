@@ -20,9 +20,9 @@ TABLE = [
     ("Output common mode less VDD/2", ["output_cm"], "within 50", "mV", 1, None, "chain"),
     ("DAC excursion beyond the rails at start-up", ["dac_excursion"], "at most 300", "mV", 0, None, "chain"),
     ("Input-referred noise, 10 kHz to 25 MHz (estimate)", ["input_noise"], "", "nA rms", 1, None, "chain"),
-    ("Phase margin, common-mode loop", ["cm_phase_margin"], "at least 55", "deg", 1, None, "chain"),
-    ("Phase margin, first stage", ["pga1_phase_margin"], "at least 45", "deg", 1, None, "chain"),
-    ("Phase margin, second stage", ["pga2_phase_margin"], "at least 45", "deg", 1, None, "chain"),
+    ("Phase margin, common-mode loop, no load to 1 pF", ["cm_phase_margin"], "at least 55", "deg", 1, None, "chain"),
+    ("Phase margin, first stage, no load to 1 pF", ["pga1_phase_margin"], "at least 45", "deg", 1, None, "chain"),
+    ("Phase margin, second stage, no load to 1 pF", ["pga2_phase_margin"], "at least 45", "deg", 1, None, "chain"),
     ("Quantizer offset after auto-zero, worst of 10 samples", ["quantizer_offset"], "at most 1.6", "mV", 2,
      "largest", "block"),
     ("Trim DAC worst major-carry error", ["dac_dnl"], "at most 0.5", "LSB", 3, None, "block"),
@@ -61,7 +61,8 @@ PAIR_TABLE = [
     ("Input-referred noise of Q, gain code 63 (estimate)", ["pair_noise_code63"], "", "nA rms", 1, None, "chain"),
     ("Phase margin, first stage's loops", ["pair_pga1_phase_margin"], "at least 45", "deg", 1, None, "chain"),
     ("Phase margin, second stage's loops", ["pair_pga2_phase_margin"], "at least 45", "deg", 1, None, "chain"),
-    ("Phase margin, common-mode loop", ["pair_cm_phase_margin"], "at least 55", "deg", 1, None, "chain"),
+    ("Phase margin, common-mode loop, no load to 1 pF", ["pair_cm_phase_margin"], "at least 55", "deg", 1, None,
+     "chain"),
     ("Model's gain and phase codes less the transistors'", ["pair_model_code"], "at most 2", "LSB", 0, None, "model"),
 ]
 

@@ -92,6 +92,11 @@ Operating conditions
    * - External load
      - up to 1 pF on each output
 
+The figures of this datasheet are taken with 1 pF on each output, and the
+phase margins of the channel's loops are the worst of no load and 1 pF. The
+output common-mode loop is compensated on the load's centre tap inside the IP,
+so it needs no external load to be stable.
+
 Gain setting
 ------------
 
@@ -638,7 +643,9 @@ both ends of their codes, the first stage extracted and the other blocks from
 their schematics. The matching rows use 8 fixed-seed mismatch samples at each
 slow corner and the offset row 10, with the codes found at 25 C and held at the
 corner. The trims' own rows come from the two trims alone into the first
-stage's input level and the channel's output load.
+stage's input level and the channel's output load. The common-mode loop's
+margin is the worst of no load and 1 pF on each output, at both ends of the
+phase trim.
 
 .. include:: characteristics_pair.rst
 

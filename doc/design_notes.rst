@@ -214,6 +214,28 @@ One sample of 200 at the edge of the common-mode range
    steered range is a change to the channel, left for the work that draws
    pga2 and cmfb.
 
+Common-mode loop unstable with no external load
+   With nothing on the outputs the output common-mode loop had -3.1 degrees at
+   ss_cold (g = 0 to 2, crossing near 565 MHz), and Q's loop in the pair -1.0
+   degrees with its phase trim at code 0. A 5 uA common-mode step into both
+   outputs at ss_cold, g = 0, still rang at 77 mV p-p 250 ns later. The same
+   mode took pga2's own common-mode half to -18.6 degrees at g = 5. The loop's
+   only high-impedance node is the output, so its dominant pole was the user's
+   load against the sinks' output resistance. Without that load the crossover
+   moved up among the poles of the cmfb's diode nodes and the sinks' vcmfb
+   diode. Every loop bench had 1 pF on each output, the top of the datasheet's
+   range, so none saw it. The fix is a 7.3 pF MIM capacitor from the load's
+   centre tap to vss in cmfb. Differential signals leave the centre tap still,
+   and the sensed common mode now integrates on that capacitor whatever the
+   load. At 1.8 pF the margin was 62.4 degrees at ss_cold (the only corner
+   run) and at 3.6 pF 61.8 degrees at ff_cold, the worst corner. 7.3 pF (at
+   tt) gives 65.8 degrees at ff_cold with 1 pF and 68.6 with no load, and the
+   step above settles within 0.001 mV (a scratch deck of the chain, not kept).
+   The channel's three loop benches now run with no load and with 1 pF on each
+   output, and the pair's common-mode bench also at both ends of the phase
+   trim. Loads of 0.25, 0.5 and 0.75 pF fall between the two ends at all five
+   corners (signoff sim cmfb_loop, schematic).
+
 Layout
 ------
 

@@ -189,6 +189,12 @@ table of its own below.
      - ``.ci/run`` on a fresh clone with the pair, 8 cores: 32 minutes
        (1932 s) for commit b42e35e and 26 minutes (1587 s) for a2417ba,
        stated in the README.
+   * - R16
+     - With no external load the output common-mode loop had -3.1 degrees at
+       ss_cold; its dominant pole was the user's load.
+     - high
+     - 7.3 pF on the centre tap in cmfb.
+     - cm_phase_margin and pair_cm_phase_margin at no load and 1 pF.
 
 Crossed corners
 ---------------

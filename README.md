@@ -35,7 +35,7 @@ inn --+    NMOS common gate               PMOS common gate|--> outn
 | bias | circuits/bias.spice | cascode mirror tree from iref, one line per block, en turns it off |
 | pga1 | circuits/pga1.spice | first stage, x1/x2/x4, NMOS signal path, R_F returns on fbp/fbn |
 | pga2 | circuits/pga2.spice | second stage, x1 to x8, PMOS input, 2 x 1 kOhm load with centre tap |
-| cmfb | circuits/cmfb.spice | holds the load's centre tap at VDD/2 through part of the output sinks |
+| cmfb | circuits/cmfb.spice | holds the load's centre tap at VDD/2 through part of the output sinks, compensated by 7.3 pF on that tap |
 | dac | circuits/dac.spice | 255 PMOS units of 50 nA steered to inp or inn, with a common-mode return |
 | quantizer | circuits/quantizer.spice | auto-zeroed preamplifier and regenerative latch, q rail to rail |
 | chain | circuits/chain.spice | the analog top, and an open form for the loop benches |
