@@ -205,13 +205,15 @@ at 1.62 V at the crossings the specification's ranges allow: sf and fs at
 (benches/crossed_corners.toml, on a copy of the project so the locked corners
 stay as they are), and ``make crossed-offset`` ran the offset bench with 40
 samples at fs_cold and at ss_hot with res low. Nothing failed
-(runs/crossed_corners.txt, runs/crossed_offset.txt). The closest figures:
-gain step 0.224 dB (limit 0.3) and pga1's loop 49.1 degrees (limit 45), both at
-ss_hot with res low; bandwidth 28.9 MHz (limit 25) at ff, 125 C, 1.62 V; pga2's
-loop 51.8 degrees at ss_cold with res low; every offset sample linear and
-within 20 mV (worst -11.3 mV). The typical-only bandwidth row (40 MHz) reads as
-missed there only because the run puts every row at the crossed corners; it is
-stated at tt alone.
+(runs/crossed_corners.txt on the circuits of commit 6e58d46,
+runs/crossed_offset.txt on those of commit 96fee16). The closest figures:
+gain step 0.124 dB (limit 0.3), pga1's loop 52.5 degrees and pga2's 56.8
+(limit 45), all at ss_hot with res low; bandwidth 28.6 MHz (limit 25) at ff,
+125 C, 1.62 V; the common-mode loop 70.7 degrees (limit 55) at ss_cold with
+res low, each loop's margin the worst of no load and 1 pF; every offset sample
+linear and within 20 mV (worst -11.3 mV). The typical-only bandwidth row
+(40 MHz) reads as missed there only because the run puts every row at the
+crossed corners; it is stated at tt alone.
 
 I/Q pair
 --------
