@@ -231,9 +231,8 @@ together, and for a short time the first stage's feedback pulls the input
 pins up through R_F before the input sinks have their current. The mixer's
 outputs must stand this excursion. The chain bench (en at 0.2 us, trim at
 3 us, the whole chain with the logic in d_cosim) prints the highest voltage of
-either input pin and either output between en and the trim; in the CI run of
-commit e7f00c5, on the extracted first stage (the same to two decimals as in
-the run of commit 96fee16, before the first stage's input level rose):
+either input pin and either output between en and the trim; in the release
+run of commit 4186bba, on the extracted first stage:
 
 .. list-table::
    :header-rows: 1
@@ -251,13 +250,13 @@ the run of commit 96fee16, before the first stage's input level rose):
      - 1.93
      - 1.42
    * - outp, outn peak (V)
-     - 1.48
+     - 1.42
      - 1.28
-     - 1.35
-     - 1.89
+     - 1.18
+     - 1.88
      - 1.88
    * - DAC nodes, lowest and highest (V)
-     - -0.13, 1.86
+     - -0.14, 1.86
      - -0.23, 1.71
      - -0.13, 1.69
      - -0.11, 2.03
@@ -542,7 +541,8 @@ the logic's output bits that are ever unknown after reset.
 control_iq goes through the same flow script as control (flow/run.sh with the
 design named, constraints in flow/constraint_iq.sdc: the same clock, delays and
 loads, gcode and pcode counted as analog outputs). From the flow_iq bench in the
-release runs of commits a352ccc and eec3bb0, which gave the same figures:
+release runs of commits a352ccc, eec3bb0 and 4186bba, which gave the same
+figures:
 
 .. list-table::
    :header-rows: 1
@@ -592,8 +592,8 @@ mode. It then runs the trim procedure's eleven decisions at
 30 dB in the model, through control_iq's table port, and on the transistors,
 one AC run of the whole pair for each decision, with Q's tone 0.3 dB above
 I's and 100 fF more on each of Q's outputs, the same in both. In the release
-runs of commits a352ccc and eec3bb0 (the same codes) the model's codes equal
-the transistors' at every corner:
+runs of commits a352ccc, eec3bb0 and 4186bba (the same codes) the model's
+codes equal the transistors' at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -631,8 +631,8 @@ bench (.noise about the idle operating point, so an estimate) gives Q's
 input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out:
 65.9 nA with R_T at its highest (code 0) and 61.5 nA at its lowest (code 63) at
 tt, 72.4 and 66.1 nA at ss_hot. The single channel gives 60.3 and 64.5 nA, so
-the trim costs 0.2 to 1.0 dB (both from the release runs of commits a352ccc
-and eec3bb0, which gave the same figures).
+the trim costs 0.2 to 1.0 dB (both from the release runs of commits a352ccc,
+eec3bb0 and 4186bba, which gave the same figures).
 
 Electrical characteristics of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

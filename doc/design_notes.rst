@@ -234,7 +234,13 @@ Common-mode loop unstable with no external load
    The channel's three loop benches now run with no load and with 1 pF on each
    output, and the pair's common-mode bench also at both ends of the phase
    trim. Loads of 0.25, 0.5 and 0.75 pF fall between the two ends at all five
-   corners (signoff sim cmfb_loop, schematic).
+   corners (signoff sim cmfb_loop, schematic). The capacitor takes a mismatch
+   draw of its own, and ngspice draws in instance order (a scratch deck with a
+   MIM capacitor between two resistors moved the second one's draw), so every
+   device after cmfb draws other numbers: in the release run of commit 4186bba
+   the pair's 8 ss_cold samples have a sigma before trim of 0.198 dB and 0.219
+   degrees against 0.143 and 0.168 before, other samples of the same spread.
+   The pair's matching records predate the capacitor and were not rerun.
 
 Layout
 ------

@@ -103,8 +103,8 @@ pair model (benches/logic_iq_tb.sv) and goes through the same flow script.
 
 The tables are signoff's spec tables (build/release/NAME/spec/table.md) from
 `make release` (`signoff run --release` on every configuration) of commit
-eec3bb0 in the working copy, on 2026-12-21; it took 42.5 minutes. The verdict
-lines of each release run are in runs/release_NAME.txt, failures too.
+4186bba in the working copy, on 2026-12-22; it took 24 minutes (1,415 s). The
+verdict lines of each release run are in runs/release_NAME.txt, failures too.
 signoff/varbic.toml and signoff/pga1.toml ended SIGNOFF PASS, and
 signoff/pair.toml SIGNOFF OPEN, whose only open rows are the two matching rows
 of signoff/pending, listed as out of reach with their three attempts; every
@@ -114,40 +114,22 @@ simulates the pga1 netlist extracted from the current layout and the other
 blocks from their schematics, so signoff labels those figures "on the
 schematic". doc/datasheet.rst gives both tables at each corner.
 
-This release is the first with the quantizers held armed in the AC and
-transient benches (doc/design_notes.rst, "The quantizers' idle state was left
-to the solver"). Against the release of commit a352ccc, the channel's power
-rose by 0.7 uW and its common-mode phase margin fell by 0.001 degrees; in the
-pair, the sigma of the phase mismatch before trim over the 8 ss_cold samples
-fell from 0.189 to 0.168 degrees, the phase matching row at ss_hot went from 7
-to 8 of 8 samples, the best sample's image rejection from 59.2 to 57.0 dB and
-the worst THD from -68.28 to -68.35 dBc. Every other figure is the same to the
-printed digits.
+The channel's three loop benches and the pair's common-mode loop bench run with
+no external load and with 1 pF on each output, and each margin is the worst of
+the two; the pair's also at both ends of the phase trim. The output common-mode
+loop is compensated by 7.3 pF on the load's centre tap in cmfb
+(doc/design_notes.rst, "Common-mode loop unstable with no external load").
+That capacitor takes a mismatch draw of its own, so every device after cmfb in
+the netlist draws other numbers than in earlier runs: the channel's quantizer,
+and in the pair also I's phase trim and all of Q. The pair's mismatch rows here
+are new samples of the same spread.
 
 ### The channel
 
 The model's row compares the model's code with the transistors' search; the
 logic and flow rows come from Icarus and the OpenROAD flow. signoff/pga1.toml
 passed in the same run: DRC clean, LVS matched, and pga1's own gain steps on the
-extracted netlist. Apart from the two figures above, this table is the same,
-figure for figure, as those of the CI runs of commits e7f00c5, b42e35e and
-a2417ba. Against the table of the
-previous release (commit 4094919),
-the first stage's higher input level (doc/design_review.rst, R14) took the
-worst gain step from 0.131 to 0.073 dB and pga1's least phase margin from 54.2
-to 58.4 degrees, the bandwidth from 32.7 to 32.6 MHz at ss_hot and from 44.3 to
-44.0 MHz at tt, and the DAC's worst carry step, measured into that input level,
-from 0.00057 to 0.00038 LSB. The mismatch rows draw new samples, since the bias
-gained the pair's devices: the offset's sigma before trim went from 68.7 to
-73.2 mV over 40 samples, about one standard error of that estimate, and the two
-source-impedance rows from 13.6 and 8.6 mV to 13.9 and 10.1 mV. The other rows
-moved by at most 0.11 mV, 0.07 degrees, 0.01 dB, 1.2 uW and 0.03 nA. The
-bias's second set of lines alone, left open in the channel, was compared with
-the bias before it on commit 00bacbb (`signoff sim` of the gain, bandwidth,
-power and thd benches at tt, ss_hot and ff_hot, schematic, everything else the
-same): the same gain steps and bandwidth to the printed digits, 0.7 uW less
-power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
--71.7 dBc.
+extracted netlist.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -164,9 +146,9 @@ power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
 | Output offset at 30 dB after the circuit's own trim, whole circuit with the logic in d_cosim | at most 20 | 2.9355 | mV | ss_cold | 0.67635 | 2.9355 | met on the schematic |
 | THD at 0.4 Vppd output, 2 MHz, 30 dB | at most -40 | -68.582 | dBc | ss_cold | -69.434 | -68.582 | met on the schematic |
 | Supply power, enabled, at the gain setting that draws most | at most 6 | 4.7326 | mW | tt | 4.7326 | 4.7326 | met on the schematic |
-| Phase margin of the output common-mode loop, worst gain setting | at least 55 | 67.576 | deg | ff_cold | 67.576 | 77.292 | met on the schematic |
-| Phase margin of the first stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 58.432 | deg | ff_hot | 58.432 | 83.597 | met on the schematic |
-| Phase margin of the second stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 63.218 | deg | ss_hot | 63.218 | 66.726 | met on the schematic |
+| Phase margin of the output common-mode loop, worst gain setting and worst external load from 0 to 1 pF on each output | at least 55 | 65.813 | deg | ff_cold | 65.813 | 74.249 | met on the schematic |
+| Phase margin of the first stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 58.441 | deg | ff_hot | 58.441 | 83.585 | met on the schematic |
+| Phase margin of the second stage's feedback loops, differential and common mode, worst gain setting | at least 45 | 63.63 | deg | ff_hot | 63.63 | 67.431 | met on the schematic |
 | Real-number model's trim code against the transistor-level code | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -180,7 +162,7 @@ power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
 | Input-referred noise current at 30 dB, 10 kHz to 25 MHz, source noise left out; an estimate from .noise with the quantizer idle, reported only | no limit | 60.29 | nA | tt | 56.065 | 64.546 | measured on the schematic (stretch) |
 | Every sample of the trimmed-offset run is a working amplifier at 25 C and at the corner: a code step of 0.5 to 2 times 3.16 mV and the output common mode within 100 mV of VDD/2 | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
 | After trim the written-back neighbouring code moves Vod by 0.5 to 2 times 3.16 mV and the output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Furthest that a node of the DAC goes below vss or above vdd between en and the trim | at most 300 | 233.71 | mV | ss_cold | 74.224 | 233.71 | met on the schematic |
+| Furthest that a node of the DAC goes below vss or above vdd between en and the trim | at most 300 | 226.05 | mV | ss_cold | 71.876 | 226.05 | met on the schematic |
 | Output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.597 | mV | ss_cold | -4.4829 | 19.597 | met on the schematic |
 
 ### The I/Q pair
@@ -188,13 +170,12 @@ power at tt and 3.7 uW less at ff_hot, and THD at tt of -71.1 against
 The two matching rows miss at ss_cold, one sample of 8 each; their 200-sample
 record (`make iq200`, runs/iq200.txt: 187 and 197 of 200 samples within 0.1 dB,
 189 and 191 within 0.5 degrees at ss_cold and ss_hot, made with the bench of
-commit eec3bb0) and the three attempts are in signoff/pending, the rows listed
-as out of reach. The model's row compares the codes of the trim procedure at
-30 dB in the model and on the transistors at every corner. The matching row's
-run in this table predates the bench's check of both channels at the corner
-with the codes held (doc/design_notes.rst), which the CI run below includes.
-The crosstalk row is the numerical floor of an AC run through the shared bias
-with ideal supplies.
+commit eec3bb0, before cmfb's centre-tap capacitor and so on other draws) and
+the three attempts are in signoff/pending, the rows listed as out of reach. The
+model's row compares the codes of the trim procedure at 30 dB in the model and
+on the transistors at every corner. The matching run checks both channels at
+25 C before trim and at the corner with the codes held. The crosstalk row is
+the numerical floor of an AC run through the shared bias with ideal supplies.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -202,16 +183,16 @@ with ideal supplies.
 | The table written through its port gives the 30 dB entry's gain and phase codes through the search and the entry of g = 2 after it | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | I channel's output offset at 30 dB after the pair's own trim, with 1.5 uA DC at its input | at most 20 | 2.7375 | mV | ff_hot | 0.83387 | 2.7375 | met on the schematic |
 | Q channel's output offset at 30 dB after the pair's own trim, with -1.0 uA DC at its input | at most 20 | 3.7073 | mV | ss_hot | 0.12788 | 3.7073 | met on the schematic |
-| I channel's output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.591 | mV | ss_cold | -4.4911 | 19.591 | met on the schematic |
-| Q channel's output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.592 | mV | ss_cold | -4.5556 | 19.592 | met on the schematic |
+| I channel's output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.591 | mV | ss_cold | -4.4921 | 19.591 | met on the schematic |
+| Q channel's output common mode minus VDD/2 after trim | at least -50, at most 50 | 19.592 | mV | ss_cold | -4.559 | 19.592 | met on the schematic |
 | After trim the neighbouring code written back to I moves its Vod by 0.5 to 2 times 3.16 mV and its output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | After trim the neighbouring code written back to Q moves its Vod by 0.5 to 2 times 3.16 mV and its output common mode is within 100 mV of VDD/2 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Share of samples whose gain mismatch after trim is at most 0.1 dB from 1 to 25 MHz at every setting, trims found at 25 C and in range | at least 0.95 | 0.875 |  | ss_cold, mean of 8 samples | 0.875 | 1 | missed on the schematic |
 | Share of samples whose phase mismatch after trim is at most 0.5 degrees from 1 to 25 MHz at every setting, trims found at 25 C and in range | at least 0.95 | 0.875 |  | ss_cold, mean of 8 samples | 0.875 | 1 | missed on the schematic |
-| Every sample of the matching run has both channels working, its codes off the ends and its trims moving by 0.5 to 2 times their nominal size | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
-| Standard deviation of the gain mismatch before trim at 30 dB, 1 MHz, 25 C, reported only | no limit | 0.14292 | dB | ss_cold, sigma of 8 samples | 0.14292 | 0.14292 | measured on the schematic (stretch) |
-| Standard deviation of the phase mismatch before trim at 30 dB, 10 MHz, 25 C, reported only | no limit | 0.16826 | deg | ss_cold, sigma of 8 samples | 0.16826 | 0.16826 | measured on the schematic (stretch) |
-| Image rejection after trim, each sample's worst from 1 to 25 MHz over the settings, reported only | no limit | 41.349 | dB | ss_cold sample 1 | 41.349 | 57.024 | measured on the schematic (stretch) |
+| Every sample of the matching run has both channels working before trim at 25 C and with the codes held at the corner (own gain within 2 dB of 6.02 dB a setting, output common mode within 100 mV of VDD/2), its codes off the ends and its trims moving by 0.5 to 2 times their nominal size | at least 1 | 1 |  | ss_cold sample 1 | 1 | 1 | met on the schematic |
+| Standard deviation of the gain mismatch before trim at 30 dB, 1 MHz, 25 C, reported only | no limit | 0.19828 | dB | ss_cold, sigma of 8 samples | 0.19828 | 0.19828 | measured on the schematic (stretch) |
+| Standard deviation of the phase mismatch before trim at 30 dB, 10 MHz, 25 C, reported only | no limit | 0.21898 | deg | ss_cold, sigma of 8 samples | 0.21898 | 0.21898 | measured on the schematic (stretch) |
+| Image rejection after trim, each sample's worst from 1 to 25 MHz over the settings, reported only | no limit | 40.919 | dB | ss_cold sample 1 | 40.919 | 57.195 | measured on the schematic (stretch) |
 | Pair model's gain and phase trim codes against the transistors' search at 30 dB, Q's tone 0.3 dB above I's and 100 fF more on each of Q's outputs | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | In the transistors' search of pair_model_code both channels work at mid-scale and the first step of each trim is 0.5 to 2 times its nominal size | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Largest step of the gain trim pair in the model at 30 dB, 1 MHz, Q at a code and I at its complement, from the block runs' branch conductances | at most 0.05 | 0.038431 | dB | ss_hot | 0.025494 | 0.038431 | met on the schematic |
@@ -240,11 +221,11 @@ with ideal supplies.
 | Lowest -3 dB bandwidth at 30 dB of either channel with the trims at both ends, first stage extracted | at least 25 | 32.45 | MHz | ss_hot | 32.45 | 38.133 | met on the schematic |
 | Lowest -3 dB bandwidth at 30 dB of either channel with the trims at both ends, typical | at least 40 | 43.852 | MHz | tt | 43.852 | 43.852 | met on the schematic (stretch) |
 | Worst THD of either channel at 0.4 Vppd output, 2 MHz, 30 dB, with the trims at both ends | at most -40 | -68.346 | dBc | ss_cold | -69.443 | -68.346 | met on the schematic |
-| Phase margin of the first stage's loops in the pair, differential and common mode, worst setting and trim end | at least 45 | 50.645 | deg | ff_hot | 50.645 | 74.888 | met on the schematic |
-| Phase margin of the second stage's loops in the pair, differential and common mode, worst setting, phase trim at its top end | at least 45 | 63.952 | deg | ss_hot | 63.952 | 67.225 | met on the schematic |
-| Phase margin of the output common-mode loop in the pair, worst setting, phase trim at its top end | at least 55 | 68.3 | deg | ff_cold | 68.3 | 79.451 | met on the schematic |
+| Phase margin of the first stage's loops in the pair, differential and common mode, worst setting and trim end | at least 45 | 50.68 | deg | ff_hot | 50.68 | 74.895 | met on the schematic |
+| Phase margin of the second stage's loops in the pair, differential and common mode, worst setting, phase trim at its top end | at least 45 | 65.542 | deg | ff_hot | 65.542 | 71.732 | met on the schematic |
+| Phase margin of the output common-mode loop in the pair, worst setting, phase trim at both ends and external load from 0 to 1 pF on each output | at least 55 | 65.642 | deg | ff_cold | 65.642 | 73.581 | met on the schematic |
 | Supply power of the pair, enabled, at the gain setting that draws most | at most 12 | 9.3714 | mW | tt | 9.3714 | 9.3714 | met on the schematic |
-| Q's output over I's at 2 MHz, 30 dB, I driven and Q quiet; small-signal, through the shared bias alone, reported only | no limit | -298.52 | dB | tt | -298.52 | -298.52 | measured on the schematic (stretch) |
+| Q's output over I's at 2 MHz, 30 dB, I driven and Q quiet; small-signal, through the shared bias alone, reported only | no limit | -298.67 | dB | tt | -298.67 | -298.67 | measured on the schematic (stretch) |
 | Input-referred noise current of Q at 30 dB, 10 kHz to 25 MHz, source noise left out, gain code 0 (R_T at its highest); .noise estimate, reported only | no limit | 65.938 | nA | tt | 65.938 | 72.378 | measured on the schematic (stretch) |
 | Input-referred noise current of Q at 30 dB, 10 kHz to 25 MHz, source noise left out, gain code 63 (R_T at its lowest); .noise estimate, reported only | no limit | 61.46 | nA | tt | 61.46 | 66.148 | measured on the schematic (stretch) |
 | Input-referred noise at gain code 0 over code 63, the cost of the gain trim's R_T, reported only | no limit | 0.61092 | dB | tt | 0.61092 | 0.78177 | measured on the schematic (stretch) |
