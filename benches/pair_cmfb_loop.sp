@@ -34,51 +34,21 @@ set loadcaps = ( clp_i cln_i clp_q cln_q )
 set yp = vcmfb_in_q
 
 * TIAN PROBE SWEEPS
-* As benches/lib/tian.inc, into loop_code<gain code>_<load>ff_g<setting>_<half>.txt,
-* with Q's gain and phase codes at 0 and 0, then 63 and 31: the phase trim's
-* off residue alone, then its whole 0.3 pF on each of Q's outputs. Only Q is
-* probed: I takes the complement, so in a nominal run it is Q at its other end.
-foreach end 0 1
-  let gain_trim = 63*$end
-  let phase_trim = 31*$end
-  alter vgtcode dc=$&gain_trim
-  alter vptcode dc=$&phase_trim
-  set code = "$&gain_trim"
-  foreach load {$loads}
-    let cload = {$load}*1e-15
-    foreach cap {$loadcaps}
-      alter {$cap} = {$&cload}
-    end
-    foreach g {$settings}
-      alter vgcode dc={$g}
-      foreach h {$halves}
-        alter vprp acmag=1
-        alter vprn acmag={$h}
-        alter iprp acmag=0
-        alter iprn acmag=0
-        ac dec 40 1e5 3e9
-        let va = v({$yp})
-        let ia = i(vprp)
-        set injected = {$curplot}
-        let sign = {$h}
-        set half = cm
-        if sign lt 0
-          set half = dm
-        end
-        alter vprp acmag=0
-        alter vprn acmag=0
-        alter iprp acmag=1
-        alter iprn acmag={$h}
-        ac dec 40 1e5 3e9
-        let vc = v({$yp})
-        let ic = i(vprp)
-        let va = {$injected}.va
-        let ia = {$injected}.ia
-        wrdata loop_code{$code}_{$load}ff_g{$g}_{$half}.txt va ia vc ic
-        destroy all
-      end
-    end
-  end
-end
+* benches/lib/tian.inc at each end of Q's trims, into
+* loop_code<gain code>_<load>ff_g<setting>_<half>.txt: gain and phase codes at
+* 0 and 0, the phase trim's off residue alone, then at 63 and 31, its whole
+* 0.3 pF on each of Q's outputs. Only Q is probed: I takes the complement, so in
+* a nominal run it is Q at its other end.
+alter vgtcode dc=0
+alter vptcode dc=0
+set prefix = loop_code0_
 .endc
+.include benches/lib/tian.inc
+
+.control
+alter vgtcode dc=63
+alter vptcode dc=31
+set prefix = loop_code63_
+.endc
+.include benches/lib/tian.inc
 .end

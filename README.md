@@ -245,15 +245,12 @@ the channel's five corners). `make test` runs it beside the channel's two.
 CI's time: the three configurations run side by side on the 8 cores (`make
 signoff`: -j 6 for the pair, 6 for the channel, 1 for pga1, so that no core
 idles while one configuration is in its short fault stage), and the project's
-own tests beside them. `.ci/run` of commit 18bc16e on a fresh clone beside the
-shared folder, with an empty HOME, took 37 minutes (2,224 s) on 8 cores and
+own tests beside them. `.ci/run` of commit 2cd1d0d on a fresh clone beside the
+shared folder, with an empty HOME, took 22 minutes (1,295 s) on 8 cores and
 ended SIGNOFF PASS for the channel and pga1 and SIGNOFF OPEN for the pair,
 with only the two out-of-reach matching rows open, every fault caught and the
-project's own tests passed. The run of commit 1fe4f06 before this work took 44
-minutes; the pair's operating points (itl2), the trim transients' 5 ns step
-cap and the shares brought it back (doc/design_notes.rst). Each mismatch bench
-runs fewer samples in CI than in its record (`make offset200`, `make pair40`,
-`make iq200`).
+project's own tests passed. Each mismatch bench runs fewer samples in CI than
+in its record (`make offset200`, `make pair40`, `make iq200`).
 
 `make release` runs `signoff run --release` on every configuration, on the same
 shares of the cores as `make signoff`, and keeps each log's verdict lines in
